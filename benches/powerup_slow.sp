@@ -1,0 +1,38 @@
+Power-up from 0 to 3.3 V in 1 ms into 10 mA and 100 pF
+
+.include spice/milldam_guard.spice
+
+* ramp the pin through 1 ohm from all nodes at 0 V
+vsupply supply 0 pwl(0 0 1m 3.3 1.05m 3.3)
+rsupply supply vpin 1
+bref refsource 0 v = min(1.2, 0.6*v(supply))
+rref refsource vref 10k
+
+* load the rail with 10 mA at 3.3 V and 100 pF, and FLAG with 1 pF
+rload vrail 0 330
+xcload vrail 0 cap_cmim w=258.2e-6 l=258.2e-6 m=1
+xcflag flag 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
+
+.control
+set num_threads=1
+echo running the 1 ms ramp
+tran 200n 1.05m 0 200n uic
+
+* count from the pin reaching 3.0 V to the last time each condition failed
+meas tran t_3v when v(vpin)=3.0 rise=1
+let after = time ge t_3v
+let rail_bad = (v(vpin) - v(vrail)) gt 0.2
+let flag_bad = v(flag) gt 0.4
+let rail_last = vecmax(rail_bad*after*time)
+let flag_last = vecmax(flag_bad*after*time)
+let rail_raw = (rail_last - t_3v)*1e6
+let flag_raw = (flag_last - t_3v)*1e6
+let rail_ok_us = (rail_raw + abs(rail_raw))/2
+let flag_clear_us = (flag_raw + abs(flag_raw))/2
+echo "rail_ok_us = $&rail_ok_us"
+echo "flag_clear_us = $&flag_clear_us"
+
+.endc
+.end

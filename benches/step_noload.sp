@@ -1,0 +1,43 @@
+Overvoltage step from 3.3 V to 8 V in 10 us with no load but 100 pF
+
+.include spice/milldam_guard.spice
+
+* power up to 3.3 V, then step the pin to 8 V in 10 us
+vsupply supply 0 pwl(0 0 10u 3.3 40u 3.3 50u 8 70u 8)
+rsupply supply vpin 1
+bref refsource 0 v = min(1.2, 0.6*v(supply))
+rref refsource vref 10k
+
+* load the rail with its 100 pF alone, and FLAG with 1 pF
+xcload vrail 0 cap_cmim w=258.2e-6 l=258.2e-6 m=1
+xcflag flag 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
+
+.control
+set num_threads=1
+echo running power-up and the step
+tran 10n 70u 0 10n uic
+write vmax.raw
+
+* take the rail peak after the step starts
+meas tran rail_peak_v max v(vrail) from=40u to=70u
+echo "rail_peak_v = $&rail_peak_v"
+
+* find the trip on FLAG, then check the sharing 1 us later
+meas tran t_trip when v(flag)=1.0 rise=1 from=40u
+let t_share = t_trip + 1u
+meas tran vpin_share find v(vpin) at=$&t_share
+meas tran n1_share find v(xdut.xstack.n1) at=$&t_share
+meas tran n2_share find v(xdut.xstack.n2) at=$&t_share
+let third = vpin_share/3
+let err1 = abs(n1_share - 2*third)/third*100
+let err2 = abs(n2_share - third)/third*100
+let share_error_pct = err1
+if err2 > err1
+  let share_error_pct = err2
+end
+echo "trip_pin_v = $&vpin_share"
+echo "share_error_pct = $&share_error_pct"
+.endc
+.end

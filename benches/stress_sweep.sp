@@ -1,0 +1,30 @@
+Device voltages over a slow 0 to 8 V sweep of the pin
+
+.include spice/milldam_guard.spice
+
+* sweep the pin through 1 ohm at 40 mV/us
+vsupply supply 0 pwl(0 0 200u 8 220u 8)
+rsupply supply vpin 1
+bref refsource 0 v = min(1.2, 0.6*v(supply))
+rref refsource vref 10k
+
+* load the rail with 10 mA at 3.3 V and 100 pF, and FLAG with 1 pF
+rload vrail 0 330
+xcload vrail 0 cap_cmim w=258.2e-6 l=258.2e-6 m=1
+xcflag flag 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
+
+.control
+set num_threads=1
+echo running the 0 to 8 V sweep
+tran 50n 220u 0 50n uic
+
+* write every node for the worst-device-voltage script
+write vmax.raw
+
+* report the rail at the top of the sweep
+meas tran rail_top find v(vrail) at=219u
+echo "rail_top_v = $&rail_top"
+.endc
+.end

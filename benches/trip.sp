@@ -1,0 +1,34 @@
+Rising and falling trip of the pin at mid code
+
+.include spice/milldam_guard.spice
+
+* power up to 3.5 V, ramp to 4.1 V and back at 10 mV/us
+vsupply supply 0 pwl(0 0 10u 3.5 30u 3.5 90u 4.1 100u 4.1 160u 3.5)
+rsupply supply vpin 1
+bref refsource 0 v = min(1.2, 0.6*v(supply))
+rref refsource vref 10k
+
+* load the rail with 10 mA at 3.3 V and 100 pF, and FLAG with 1 pF
+rload vrail 0 330
+xcload vrail 0 cap_cmim w=258.2e-6 l=258.2e-6 m=1
+xcflag flag 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
+
+.control
+set num_threads=1
+echo running the trip ramps
+tran 20n 160u 0 20n uic
+
+* read the pin where the comparator output crosses half of VCTL, up and down
+let half = v(xdut.vctl)/2
+let above = v(xdut.cmp) - half
+meas tran t_rise when above=0 rise=1 from=30u
+meas tran t_fall when above=0 fall=1 from=90u
+meas tran rise_v find v(vpin) at=$&t_rise
+meas tran fall_v find v(vpin) at=$&t_fall
+let hyst_mv = (rise_v - fall_v)*1000
+echo "rise_v = $&rise_v"
+echo "hyst_mv = $&hyst_mv"
+.endc
+.end

@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second set of cases was worked through it afterwards. Each fault below names the failing case, its severity, the fix now in the circuit (or why there is none), and the bench that shows it. Figures are from the schematic at tt in the bench named, unless a corner is given; the README lists the run that produced the signed-off figures.
+
+Faults found in the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - Failing case
+     - Severity
+     - Fix in the circuit
+     - Bench and figure seen
+   * - After a trip nothing turns P2 and P3 off, so N1 and N2 follow the collapsing rail and P1 takes the whole pin (7.56 V in a scratch run without holds).
+     - Destroys P1
+     - Hold string from g1 (taps at 0.77 and 0.40 of g1, compensated by cmim), an NMOS follower on each tap holding g2 and g3, fed from g1 and g2 through PMOS blocking diodes.
+     - ``step``: ``vmax_v`` 2.67 V, ``rail_peak_v`` 3.78 V; ``share_error_pct`` 4.8% at tt, 10.6% at slow_cold (the plan's pass mark is 10%, so slow_cold misses it by 0.6 points).
+   * - At the release the gate selectors hold the switch open against a weak pull-down.
+     - Switch latches open
+     - Forward half of each gate selector weak (1u/10u), reverse half strong (4u/1u); a ten-unit boost for about 5 us after CON rises, on top of a three-unit hold.
+     - ``function`` ok at every corner; ``release``: ``rail_ok_us`` 2.6 us; ``powerup_fast``: 0 us.
+   * - Junction current at -5 V lifts N1 and pushes P1 past the limit.
+     - Fails the reverse rows
+     - PMOS blocking diodes on every pull-down that can go below VSS, so no n+ junction feeds a gate; 1 MOhm of rppd on each well; share ladder of 17 kOhm segments; a ddnwpsub diode on every well in the top level.
+     - ``reverse``: ``n1_above_pin_rail33_v`` 2.81 V (thirds would be 2.77 V), ``vmax_v`` 2.90 V.
+   * - Under reverse the pull-up of g1 turns P1 on, and rail-side devices biased from VCTL see VCTL fall below VSS.
+     - Fails the reverse rows
+     - The pull-up's gate has its own selector on the higher of VPIN and g1; the g3 pull-down cascode and the rail discharge are biased from the midpoint of VCTL and the rail; a reverse pull-up of g3 (MR) gated from the midpoint of the rail and N1.
+     - ``reverse``: worst device 2.96 V at slow_cold; ``backfeed``: see the open case below.
+   * - Power-up leaves little margin at slow_cold.
+     - Margin
+     - Bias start-up within 2 us of VCTL reaching 1.9 V; CON released by a ready detector as soon as the bias runs; the boost.
+     - ``powerup_fast``: rail and FLAG at 0 us at every corner; ``powerup_slow`` at slow_cold: see signoff/pending.
+   * - At 3.5 mm the stack misses the 120 mV stretch.
+     - Stretch row
+     - 4.48 mm per device in four units.
+     - ``drop``: 87 mV at tt, 112 mV at slow_hot, both at 3.0 V and 10 mA.
+   * - Extracted fingers could push CI past its time.
+     - CI time
+     - Not yet met: the layout is not drawn. The rule stands for the layout: one instance per unit.
+     - None yet; listed in signoff/pending.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 33 33
+
+   * - Case
+     - Outcome
+     - Fix or reason
+     - Bench and figure seen
+   * - The last device to close at the release takes the whole pin.
+     - Fixed
+     - The holds keep g2 and g3 at fractions of g1 while g1 comes down, so the three devices close together instead of one by one.
+     - ``release``: ``vmax_v`` 2.42 V at tt; 3.01 V at slow_cold, on the reverse pull-up MR (listed).
+   * - Nothing opens the switch when the pin falls below a rail that is held up.
+     - Still open
+     - MR turns P3 off whenever the rail is above N1, but g1 and g2 have no active reverse hold yet, so a pin falling from the on state below a held rail is not covered. Negative pin ramps also cannot be simulated in ngspice 45 (see doc/failures.md).
+     - Listed in signoff/pending.
+   * - Power-up and function pass with the switch open because they state no load.
+     - Fixed
+     - Every power-up, function, trip and release bench loads the rail with 10 mA at 3.3 V and 100 pF.
+     - ``function``, ``powerup_fast``, ``powerup_slow`` as above.
+   * - P1's pull-down resistor cannot both pass the boost and protect reverse sharing.
+     - Fixed differently
+     - A PMOS blocking diode replaces the resistor, so the boost is not limited and no junction current reaches g1.
+     - ``reverse``: worst device 2.90 V at tt, on that blocking diode.
+   * - The gate holds see up to 5 V under reverse with the rail at 3.3 V.
+     - Fixed
+     - The hold string hangs from g1, not VPIN, so under reverse its taps follow N1; a two-diode clamp keeps T3 within about 2 V of g3; the holds are fed through blocking diodes.
+     - ``reverse``: no hold device above 2.9 V at any corner.
+   * - No bench ever ties a trim strap.
+     - Fixed
+     - ``trim`` runs every strap code and judges the shift from mid code.
+     - ``trim``: +36.5, -77.1 and -42.8 mV at tt.

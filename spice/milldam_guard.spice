@@ -1,0 +1,43 @@
+* milldam-guard top level
+
+.subckt milldam_guard VPIN VRAIL VSS VREF TRIM0 TRIM1 FLAG
+
+* control supply and bias
+xclamp VPIN VCTL VSS ctl_clamp
+xbias VCTL VSS VBN VBP bias
+
+* trip sensing
+xdivider VPIN VSS VCTL CMP TRIM0 TRIM1 TAP divider
+xcomparator VCTL VSS VBN TAP VREF CMP comparator
+
+* gate drive and pass stack
+xdriver VCTL VSS VBN VBP CMP CON BOOST PUON DISON FLAG gate_driver
+xstack VPIN VRAIL VSS VCTL VBN CON BOOST PUON DISON W1 W2 W3 pass_stack
+
+* n-well to substrate junctions
+* The kit's sg13_hv_pmos carries no well diode, so each well of the stack gets
+* one of its estimated drawn area here; without them no reverse current flows.
+xwell1 W1 VSS ddnwpsub w=100e-6 l=100e-6
+xwell2 W2 VSS ddnwpsub w=90e-6 l=90e-6
+xwell3 W3 VSS ddnwpsub w=90e-6 l=90e-6
+* The control blocks' PMOS wells all sit on VCTL.
+xwellctl VCTL VSS ddnwpsub w=45e-6 l=45e-6
+
+* estimated wire loads between blocks
+xwire_vpin VPIN VSS cparasitic c=500f
+xwire_vrail VRAIL VSS cparasitic c=500f
+xwire_vctl VCTL VSS cparasitic c=60f
+xwire_vbn VBN VSS cparasitic c=120f
+xwire_vbp VBP VSS cparasitic c=20f
+xwire_tap TAP VSS cparasitic c=20f
+xwire_vref VREF VSS cparasitic c=20f
+xwire_cmp CMP VSS cparasitic c=30f
+xwire_con CON VSS cparasitic c=60f
+xwire_boost BOOST VSS cparasitic c=60f
+xwire_puon PUON VSS cparasitic c=40f
+xwire_dison DISON VSS cparasitic c=40f
+xwire_flag FLAG VSS cparasitic c=20f
+xwire_trim0 TRIM0 VSS cparasitic c=20f
+xwire_trim1 TRIM1 VSS cparasitic c=20f
+
+.ends milldam_guard

@@ -1,0 +1,105 @@
+# Design failures
+
+Each entry is a failure met while designing milldam-guard, with its cause and the fix now in the circuit or the benches. Figures come from scratch simulations of the schematic at tt unless a corner is named; the runs that sign the design off are listed in the README.
+
+## Pass stack
+
+### P1 takes the whole pin after a trip
+With no holds on g2 and g3, a 3.3 to 8 V step opened P1, the rail fell at 100 V/us, and g2 and g3 rode down with their channels. N1 and N2 followed the rail and P1 held 7.56 V.
+Cause: each gate of P2 and P3 is coupled mostly to its own channel, and nothing held it while the rail collapsed.
+Fix: a hold string hung from g1 (taps T2 at 0.77 and T3 at 0.40 of g1) with an NMOS follower on each tap, fed from g1 and g2 through PMOS blocking diodes. P2 and P3 now stop conducting when N1 and N2 reach about two thirds and one third of the pin.
+
+### Capacitive kick from g1 (tried, not used)
+Capacitors of 11 pF from g1 to g2 and 5.5 pF from g1 to g3 kept every pass device at 2.69 V or less through the step at tt, but N2 still fell to the rail and g3 was pushed 0.57 V below VSS.
+Cause: the kick is a fixed charge ratio, so the share depends on Vc and |Vtp| at each corner, and 16.5 pF of cmim is about 40% of the stack's area.
+Fix: the active holds above.
+
+### The hold string lags the gate edge
+Without compensation, T2 still sat at its on-state level when the rail collapsed, N1 fell to 1.22 V and P1 reached 2.77 V.
+Cause: the string's megaohm segments and the follower gates form a time constant of about a microsecond.
+Fix: cap_cmim across each segment in the ratio of the resistors (2.0, 1.25 and 1.15 pF), so the taps follow a 100 ns edge of g1.
+
+### Pull-up and cascodes overstressed in the first cut
+The first cut put 7.5 V on the pull-up's gate and 6 V on a pull-down cascode.
+Cause: the pull-up's gate sink was a switch, not a limited current, so it overran the gate clamp; the cascodes of every stack shared taps that suit only the stack of g1.
+Fix: a ten-unit current sink on the pull-up gate; a cascode string of four taps (0.8, 0.6, 0.4, 0.2 of VPIN) with three cascodes for g1, two for g2 and the pull-up, and the VCTL-rail midpoint for g3 and the rail discharge.
+
+### Junction current lifts N1 under reverse supply
+With the rail held at 3.3 V and the pin at -5 V, the n+ drains of the g1 and pull-up-gate sinks and the well path fed 13 uA into N1, which rose from -2.23 V to -2.07 V and put 2.93 V on P1.
+Cause: each n+ drain on a node that follows N1 is a forward junction to the substrate, limited only by its series rppd.
+Fix: a PMOS blocking diode in series with each pull-down that can go below VSS (g1, g2, the pull-up gate). The NMOS drain below it then floats at about -0.5 V and no current reaches the gate. The wells keep 1 MOhm of rppd.
+
+### Floating clamp nodes under reverse supply
+The middle nodes of the three-diode gate clamps drifted up to the well (-0.5 V) and left 3.96 V on the top diode.
+Cause: with the clamp reversed, those p+ nodes have no path but leakage to the well.
+Fix: two-diode clamps with a 2 MOhm rhigh bleeder across the lower diode, which ties the middle node to the gate.
+
+### A three-diode clamp in one well is far too high
+Three diode-connected PMOS in the device's well gave 3.45 V at 1 uA at tt and 3.9 V at slow_cold.
+Cause: body effect; the lower diodes sit up to 2 V below their well.
+Fix: two diodes of 4u/0.5u, which give 1.7 to 2.05 V at the hold current and at most 2.62 V at 20 uA over the corners. The drop stays below 120 mV at slow_hot even at |Vgs| of 1.5 V.
+
+### Own wells for clamp diodes (rejected)
+Giving each clamp diode a well tied to its own source removes the body effect, but under reverse supply each such well is a new n-well to substrate junction with no series resistor, which pours current into g1.
+Fix: none needed once two diodes suffice.
+
+### Stuck state with the rail held
+An operating point at -5 V with the rail held at 3.3 V found P3 on, N2 pinned to the rail and 4.2 V on P1 and P2. The gate selectors cannot act on a device that already conducts.
+Cause: nothing defined g3 while P3's Vds was near zero, and the T3 clamp pulled g3 down into the T-string.
+Fix: a weak 1u/10u PMOS from the rail to g3 with its gate on the VCTL-rail midpoint, and a T3 clamp of two 4u/0.5u diodes on a T-string of 6 MOhm. The state is now unique at tt.
+
+### Well selectors in a well of their own
+The well selectors first sat in their own n-well on the selector output, which under reverse supply is an unlimited junction into N1.
+Fix: the selectors sit in the well they drive, behind the 1 MOhm well resistor.
+
+### Pull-up left on after the release
+After a release, g1 came down about 3 us late.
+Cause: once its sink let go, nothing lifted the pull-up's gate, so the pull-up fought g1's pull-down.
+Fix: 1 MOhm of rhigh from the well selector's output (the higher of VPIN and N1) to the pull-up gate. Taken from VPIN instead, it dragged the gate toward VPIN under reverse supply.
+
+### Top cascode of g1's pull-down at 2.88 V
+At 8 V the top cascode of a three-device stack held 2.88 V.
+Fix: a fourth device in g1's pull-down and the pull-up's sink.
+
+### Rail discharge at the trip
+The discharge's upper device held 2.76 V when it turned on with the rail still at 3.8 V.
+Cause: a strong bottom switch put the whole rail across the cascode.
+Fix: a 6u/2u bottom device that limits the discharge to about 0.2 mA, so the cascode splits the rail.
+
+## Control path
+
+### Devices outside the model range
+The bias start-up pull-up (three PMOS of L = 60 um), the ready detector (L = 100 um) and the strap pull-ups (L = 20 um) were longer than the 10 um the kit's models cover; several devices were wider than 10 um per finger. In the whole circuit the node between the long start-up devices went to -2.9 V and ngspice stopped.
+Fix: every device is now within W 0.3 to 10 um per finger and L up to 10 um. The start-up pull-up is a PMOS diode and two VBN-gated PMOS of 0.3u/10u; the ready detector's source is gated by VBP.
+
+### Start-up device that never turned on at slow_cold
+The usual start-up device from VBP to VBN had its source on VBN, and body effect left it off; the core started on its own 1.5 us after VCTL reached 1.9 V.
+Fix: the start-up node pulls VBP to VSS.
+
+### Comparator second stage loading the first
+A second-stage PMOS of twice the mirror put 80 fF on the first stage and gave 150 to 490 ns of delay.
+Fix: a 1u/0.45u second stage; delay 108 ns or less over the corners.
+
+### Boost one-shot crowbar on VCTL
+The boost one-shot fed a slow ramp into a 1u/1u inverter. Its crowbar current moved VCTL, which moved the threshold, and ngspice stopped with "timestep too small".
+Fix: a 0.3u/10u inverter, under 1 uA while the ramp crosses it, and decoupling on VCTL.
+
+### FLAG charged from VCTL
+At the trip the FLAG buffer charged its 1 pF load from VCTL. VCTL fell from 2.11 V to 1.47 V, the comparator lost its supply, and the control path oscillated every 0.25 us (seen with TRIM1 tied low).
+Cause: VCTL is fed through 100 kOhm, which cannot replace 2 pC quickly.
+Fix: a FLAG output stage limited to a few uA (0.5u/4u and 0.3u/4u) and 5 pF of cmim on VCTL. The trip is now read at the comparator output, since FLAG's edge is slow on purpose.
+
+## Simulation
+
+### ngspice 45 and the kit's well diode
+Any transient that forward-biases a well by more than 0.255 V stops with "timestep too small" at that well.
+Cause: ngspice 45's level 1 diode integrates sidewall charge above fcs times php with the bottom junction's F1 instead of the sidewall's, so a card with sidewall capacitance and no bottom capacitance has a charge step there. The kit's ddnwpsub contains one such card (doutcapcorner_mod). Under reverse supply the wells sit about 0.5 V below VSS.
+Fix: the reverse rows start from an operating point at -5 V and hold it, so no well crosses that point during the run. Ramps of the pin below VSS cannot run and are listed in signoff/pending.
+
+### Minimum-size antenna diodes crawl
+The kit's 0.78 um dantenna on a string tap made the whole circuit take picosecond steps near 0.1 V of pin voltage.
+Fix: diode-connected sg13_hv NMOS between adjacent taps clamp the cascode taps under reverse supply.
+
+### Timestep failures at the trip
+With gear of order 2, ngspice stopped at the comparator's switching point in about half of the corner and netlist variants tried; pivot and gmin settings only moved the failure.
+Fix: gear of order 1 and rshunt of 1 GOhm in the configuration's simulator options. Every bench now completes at tt.
