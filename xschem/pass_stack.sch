@@ -53,9 +53,9 @@ never from VCTL alone, which falls below VSS under reverse supply} 2560 1000 0 0
 T {Reverse pull-up of G3} 1700 1200 0 0 0.3 0.3 {}
 T {MR ties G3 to the rail whenever the rail is above N1, that is whenever the stack
 blocks a reverse voltage, even while P3 still conducts and its selector cannot act.
-Its gate X is the midpoint of 2 x 2 MOhm of rhigh between the rail and N1, so MR
-never sees more than half of |VRAIL - N1| (2.8 V at -5 V with the rail held at 3.3 V)
-and is off in forward operation, where X is at or above the rail. 2u/1u: several uA.} 1880 1300 0 0 0.2 0.2 {}
+Its gate X sits 0.45 of the way from the rail to N1 (1.8 + 2.2 MOhm of rhigh), so MR
+never sees more than about half of |VRAIL - N1| (2.5 V at -5 V with the rail held at 3.3 V)
+and is off in forward operation, where X is at or above the rail. 2u/1u: several uA.\nCX1 and CX2 (0.55 and 0.45 pF) make X follow a 40 ns collapse of the rail.} 1880 1300 0 0 0.2 0.2 {}
 T {Rail discharge} 3400 900 0 0 0.3 0.3 {}
 T {top cascode on KD splits the rail;
 6u/2u bottom sinks about 0.2 mA, above the ladder current at 8 V} 3580 1000 0 0 0.2 0.2 {}
@@ -466,12 +466,18 @@ C {lab_pin.sym} 1760 1150 0 0 {name=l298 lab=VRAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1320 0 0 {name=MR l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1290 2 0 {name=l299 lab=VRAIL}
 C {lab_pin.sym} 1740 1320 0 0 {name=l300 lab=X}
-C {sg13g2_pr/rhigh.sym} 1760 1460 0 0 {name=RX1 w=0.5e-6 l=680e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1760 1460 0 0 {name=RX1 w=0.5e-6 l=612e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 1430 0 0 {name=l347 lab=VRAIL}
 C {lab_pin.sym} 1760 1490 0 0 {name=l348 lab=X}
-C {sg13g2_pr/rhigh.sym} 1760 1560 0 0 {name=RX2 w=0.5e-6 l=680e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1760 1560 0 0 {name=RX2 w=0.5e-6 l=748e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 1530 0 0 {name=l349 lab=X}
 C {lab_pin.sym} 1760 1590 0 0 {name=l350 lab=N1}
+C {sg13g2_pr/cap_cmim.sym} 1900 1460 0 0 {name=CX1 model=cap_cmim w=19.1e-6 l=19.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 1430 0 0 {name=l351 lab=VRAIL}
+C {lab_pin.sym} 1900 1490 0 0 {name=l352 lab=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 1560 0 0 {name=CX2 model=cap_cmim w=17.3e-6 l=17.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 1530 0 0 {name=l353 lab=X}
+C {lab_pin.sym} 1900 1590 0 0 {name=l354 lab=N1}
 C {lab_pin.sym} 1780 1350 2 0 {name=l301 lab=G3}
 C {lab_pin.sym} 1780 1320 2 0 {name=l302 lab=W3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3460 1020 0 0 {name=MDC l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
