@@ -28,8 +28,8 @@ Faults found in the plan
      - ``reverse``: ``n1_above_pin_rail33_v`` 2.81 V (thirds would be 2.77 V), ``vmax_v`` 2.90 V.
    * - Under reverse the pull-up of g1 turns P1 on, and rail-side devices biased from VCTL see VCTL fall below VSS.
      - Fails the reverse rows
-     - The pull-up's gate has its own selector on the higher of VPIN and g1; the g3 pull-down cascode and the rail discharge are biased from the midpoint of VCTL and the rail; a reverse pull-up of g3 (MR) gated from the midpoint of the rail and N1.
-     - ``reverse``: worst device 2.96 V at slow_cold; ``backfeed``: see the open case below.
+     - The pull-up's gate has its own selector on the higher of VPIN and g1; the g3 pull-down cascode and the rail discharge are biased from the midpoint of VCTL and the rail; reverse pull-ups of g3 (MR, gated from a tap between the rail and N1) and of g2 (MR2, gated from a tap between N2 and VPIN).
+     - ``reverse``: worst device 2.94 V at slow_cold; ``backfeed``: 2.43 V or less at every corner.
    * - Power-up leaves little margin at slow_cold.
      - Margin
      - Bias start-up within 2 us of VCTL reaching 1.9 V; CON released by a ready detector as soon as the bias runs; the boost.
@@ -57,10 +57,10 @@ Cases from the second review
    * - The last device to close at the release takes the whole pin.
      - Fixed
      - The holds keep g2 and g3 at fractions of g1 while g1 comes down, so the three devices close together instead of one by one.
-     - ``release``: ``vmax_v`` 2.42 V at tt; 3.01 V at slow_cold, on the reverse pull-up MR (listed).
+     - ``release``: ``vmax_v`` 2.45 V at tt and 2.60 V at slow_cold.
    * - Nothing opens the switch when the pin falls below a rail that is held up.
      - Still open
-     - MR turns P3 off whenever the rail is above N1, but g1 and g2 have no active reverse hold yet, so a pin falling from the on state below a held rail is not covered. Negative pin ramps also cannot be simulated in ngspice 45 (see doc/failures.md).
+     - MR and MR2 turn P3 and P2 off whenever the stack blocks a reverse voltage, but they are weak (several uA) and g1 has only its selector, so a pin falling from the on state below a held rail, with the switch carrying current backwards, is not shown to open in time. Negative pin ramps also cannot be simulated in ngspice 45 (see doc/failures.md).
      - Listed in signoff/pending.
    * - Power-up and function pass with the switch open because they state no load.
      - Fixed

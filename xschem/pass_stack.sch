@@ -478,6 +478,26 @@ C {lab_pin.sym} 1900 1490 0 0 {name=l352 lab=X}
 C {sg13g2_pr/cap_cmim.sym} 1900 1560 0 0 {name=CX2 model=cap_cmim w=17.3e-6 l=17.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 1530 0 0 {name=l353 lab=X}
 C {lab_pin.sym} 1900 1590 0 0 {name=l354 lab=N1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1720 0 0 {name=MR2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 1690 2 0 {name=l355 lab=N2}
+C {lab_pin.sym} 1740 1720 0 0 {name=l356 lab=Y}
+C {lab_pin.sym} 1780 1750 2 0 {name=l357 lab=G2}
+C {lab_pin.sym} 1780 1720 2 0 {name=l358 lab=W2}
+C {sg13g2_pr/rhigh.sym} 1760 1860 0 0 {name=RY1 w=0.5e-6 l=612e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 1830 0 0 {name=l359 lab=N2}
+C {lab_pin.sym} 1760 1890 0 0 {name=l360 lab=Y}
+C {sg13g2_pr/rhigh.sym} 1760 1960 0 0 {name=RY2 w=0.5e-6 l=748e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 1930 0 0 {name=l361 lab=Y}
+C {lab_pin.sym} 1760 1990 0 0 {name=l362 lab=VPIN}
+C {sg13g2_pr/cap_cmim.sym} 1900 1860 0 0 {name=CY1 model=cap_cmim w=19.1e-6 l=19.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 1830 0 0 {name=l363 lab=N2}
+C {lab_pin.sym} 1900 1890 0 0 {name=l364 lab=Y}
+C {sg13g2_pr/cap_cmim.sym} 1900 1960 0 0 {name=CY2 model=cap_cmim w=17.3e-6 l=17.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 1930 0 0 {name=l365 lab=Y}
+C {lab_pin.sym} 1900 1990 0 0 {name=l366 lab=VPIN}
+T {MR2 does for G2 what MR does for G3: it ties G2 to N2 whenever N2 is above VPIN,
+that is whenever P1 blocks a reverse voltage, even while P2 and P3 both conduct and N1
+follows the rail. Its gate Y sits 0.45 of the way from N2 to VPIN, compensated like X.} 2100 1700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 1350 2 0 {name=l301 lab=G3}
 C {lab_pin.sym} 1780 1320 2 0 {name=l302 lab=W3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3460 1020 0 0 {name=MDC l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -69,7 +69,7 @@ Fix: a 6u/2u bottom device that limits the discharge to about 0.2 mA, so the cas
 ### Stuck state at the hot corners
 At -5 V with the rail held at 3.3 V, fast_hot still landed with P3 conducting below threshold, N2 near the rail and 4.2 V across a device; back-feed (pin held at 0 V, rail raised to 3.3 V) did the same at both hot corners. The weak pull of g3 toward the rail lost to the T3 clamp and leakage at 125 C.
 Cause: the gate selectors need about a threshold of Vds to act, and a device that conducts keeps its Vds small.
-Fix: MR, a 2u/1u PMOS from the rail to g3 gated from a tap of a rhigh divider between the rail and N1. It conducts whenever the rail is above N1, stuck or not, and is off in forward operation. The reverse rows now hold at every corner. Back-feed from all nodes at 0 V still fails at three corners with P2 and P3 both on, since N1 then follows the rail; it needs an active reverse hold on g2 as well and is listed in signoff/pending.
+Fix: MR, a 2u/1u PMOS from the rail to g3 gated from a tap of a rhigh divider between the rail and N1. It conducts whenever the rail is above N1, stuck or not, and is off in forward operation. The reverse rows then held at every corner, but back-feed from all nodes at 0 V failed at three corners with P2 and P3 both on: N1 followed the rail, so MR saw nothing and P1 alone held 3.29 V. A second device, MR2 from N2 to g2, gated from a tap between N2 and VPIN, turns P2 off whenever P1 blocks a reverse voltage. Back-feed is now 2.43 V or less at every corner.
 
 ### MR's gate lags the collapse
 At slow_cold the release bench put 3.01 V between MR's gate and drain: the divider's 4 MOhm and about 0.1 pF of parasitics gave X a time constant of 100 ns against a 40 ns collapse of the rail, while g3 dipped.
