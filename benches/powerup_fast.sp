@@ -1,9 +1,9 @@
-Power-up from 0 to 3.3 V in 10 us into 10 mA and 100 pF
+Power-up from 0 to the supply in 10 us into 10 mA and 100 pF
 
 .include spice/milldam_guard.spice
 
 * ramp the pin through 1 ohm from all nodes at 0 V
-vsupply supply 0 pwl(0 0 10u 3.3 60u 3.3)
+vsupply supply 0 pwl(0 0 10u {vdd} 60u {vdd})
 rsupply supply vpin 1
 bref refsource 0 v = min(1.2, 0.6*v(supply))
 rref refsource vref 10k
@@ -20,8 +20,10 @@ set num_threads=1
 echo running the 10 us ramp
 tran 20n 60u 0 20n uic
 
-* count from the pin reaching 3.0 V to the last time each condition failed
-meas tran t_3v when v(vpin)=3.0 rise=1
+* count from the source reaching 3.0 V to the last time each condition failed: the pin
+* lags the source by 10 mV at 10 mA and never reaches 3.0 V at a 3.0 V corner, where
+* the source itself only touches 3.0 V, so the crossing is taken 1 mV below it
+meas tran t_3v when v(supply)=2.999 rise=1
 let after = time ge t_3v
 let rail_bad = (v(vpin) - v(vrail)) gt 0.2
 let flag_bad = v(flag) gt 0.4

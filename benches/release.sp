@@ -1,9 +1,9 @@
-Release from an overvoltage: pin from 5 V down to 3.7 V with the rail at 0 V
+Release from an overvoltage: pin from 5 V down to 3.7 V, then to the supply, with the rail at 0 V
 
 .include spice/milldam_guard.spice
 
 * bring the pin to 5 V (the switch stays open), then lower it through the release
-vsupply supply 0 pwl(0 0 10u 5 40u 5 50u 3.7 90u 3.7)
+vsupply supply 0 pwl(0 0 10u 5 40u 5 50u 3.7 90u 3.7 100u {vdd} 120u {vdd})
 rsupply supply vpin 1
 bref refsource 0 v = min(1.2, 0.6*v(supply))
 rref refsource vref 10k
@@ -18,7 +18,7 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 .control
 set num_threads=1
 echo running the release
-tran 10n 90u 0 10n uic
+tran 10n 120u 0 10n uic
 write vmax.raw
 
 * count from the pin falling through 3.9 V to the last time the rail was 200 mV short

@@ -1,9 +1,9 @@
-Overvoltage step from 3.3 V to 8 V in 10 us with no load but 100 pF
+Overvoltage step from the supply to 8 V in 10 us with no load but 100 pF
 
 .include spice/milldam_guard.spice
 
-* power up to 3.3 V, then step the pin to 8 V in 10 us
-vsupply supply 0 pwl(0 0 10u 3.3 40u 3.3 50u 8 70u 8)
+* power up to the supply (3.3 V at tt), then step the pin to 8 V in 10 us
+vsupply supply 0 pwl(0 0 10u {vdd} 40u {vdd} 50u 8 70u 8)
 rsupply supply vpin 1
 bref refsource 0 v = min(1.2, 0.6*v(supply))
 rref refsource vref 10k

@@ -1,9 +1,9 @@
-Device voltages over a slow 0 to 8 V sweep of the pin
+Device voltages over a slow 0 to 8 V sweep of the pin, through the supply level
 
 .include spice/milldam_guard.spice
 
-* sweep the pin through 1 ohm at 40 mV/us
-vsupply supply 0 pwl(0 0 200u 8 220u 8)
+* raise the pin through 1 ohm to the supply, let the switch close, then sweep on to 8 V
+vsupply supply 0 pwl(0 0 10u {vdd} 30u {vdd} 230u 8 250u 8)
 rsupply supply vpin 1
 bref refsource 0 v = min(1.2, 0.6*v(supply))
 rref refsource vref 10k
@@ -18,13 +18,13 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 .control
 set num_threads=1
 echo running the 0 to 8 V sweep
-tran 50n 220u 0 50n uic
+tran 50n 250u 0 50n uic
 
 * write every node for the worst-device-voltage script
 write vmax.raw
 
 * report the rail at the top of the sweep
-meas tran rail_top find v(vrail) at=219u
+meas tran rail_top find v(vrail) at=249u
 echo "rail_top_v = $&rail_top"
 .endc
 .end

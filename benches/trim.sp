@@ -2,8 +2,8 @@ Rising trip shift for each strap code
 
 .include spice/milldam_guard.spice
 
-* power up to 3.6 V, then ramp to 4.0 V at 10 mV/us
-vsupply supply 0 pwl(0 0 10u 3.6 30u 3.6 70u 4.0)
+* power up to the supply, move to 3.6 V, then ramp to 4.0 V at 10 mV/us
+vsupply supply 0 pwl(0 0 10u {vdd} 30u {vdd} 40u 3.6 80u 4.0)
 rsupply supply vpin 1
 bref refsource 0 v = min(1.2, 0.6*v(supply))
 rref refsource vref 10k
@@ -24,18 +24,18 @@ set num_threads=1
 
 * run mid code, then each strap code, reading the pin at the comparator edge
 echo running mid code
-tran 20n 70u 0 20n uic
+tran 20n 80u 0 20n uic
 let above = v(xdut.cmp) - v(xdut.vctl)/2
-meas tran t_mid when above=0 rise=1 from=30u
+meas tran t_mid when above=0 rise=1 from=40u
 meas tran trip_mid find v(vpin) at=$&t_mid
 set trip_mid_v = "$&trip_mid"
 destroy all
 
 echo running TRIM0 tied low
 alter rstrap0 1
-tran 20n 70u 0 20n uic
+tran 20n 80u 0 20n uic
 let above = v(xdut.cmp) - v(xdut.vctl)/2
-meas tran t_0 when above=0 rise=1 from=30u
+meas tran t_0 when above=0 rise=1 from=40u
 meas tran trip_0 find v(vpin) at=$&t_0
 set trip_0_v = "$&trip_0"
 destroy all
@@ -43,18 +43,18 @@ destroy all
 echo running TRIM1 tied low
 alter rstrap0 1e12
 alter rstrap1 1
-tran 20n 70u 0 20n uic
+tran 20n 80u 0 20n uic
 let above = v(xdut.cmp) - v(xdut.vctl)/2
-meas tran t_1 when above=0 rise=1 from=30u
+meas tran t_1 when above=0 rise=1 from=40u
 meas tran trip_1 find v(vpin) at=$&t_1
 set trip_1_v = "$&trip_1"
 destroy all
 
 echo running both straps tied low
 alter rstrap0 1
-tran 20n 70u 0 20n uic
+tran 20n 80u 0 20n uic
 let above = v(xdut.cmp) - v(xdut.vctl)/2
-meas tran t_2 when above=0 rise=1 from=30u
+meas tran t_2 when above=0 rise=1 from=40u
 meas tran trip_2 find v(vpin) at=$&t_2
 
 * keep each trip as text: destroy all drops the earlier runs' vectors

@@ -17,7 +17,8 @@ small: they only charge a well through 1 MOhm} 4740 -900 0 0 0.2 0.2 {}
 T {RW1 to RW3, 1 MOhm rppd:
 2 uA of well-to-substrate current under reverse supply} 4740 -700 0 0 0.2 0.2 {}
 T {Gate selectors} 0 -500 0 0 0.3 0.3 {}
-T {forward half (A) weak, 1u/10u, so a boost wins at turn-on;
+T {forward half (A) weak, 0.3u/10u, so the four-unit hold beats it even with the whole
+pin across its device, after the boost has ended (a slow power-up at slow_cold);
 reverse half (B) strong, 4u/1u, to hold the gate
 on its terminal under reverse supply} 420 -400 0 0 0.2 0.2 {}
 T {Gate clamps} 1700 -500 0 0 0.3 0.3 {}
@@ -34,7 +35,7 @@ off in forward (each sees at most 0.2 VPIN)} 4560 -250 0 0 0.2 0.2 {}
 T {Pull-down of G1} 0 0 0 0 0.3 0.3 {}
 T {BD1 keeps the n+ drain junction off G1 under reverse supply;
 three cascodes on K1 to K3 split 8 V;
-hold sink M1H 3 units, boost sink M1Y 10 units} 420 100 0 0 0.2 0.2 {}
+hold sink M1H 4 units, boost sink M1Y 10 units} 420 100 0 0 0.2 0.2 {}
 T {Pull-down of G2} 1700 0 0 0 0.3 0.3 {}
 T {as for G1, with two cascodes on K2 and K3 to split 5.3 V} 2120 100 0 0 0.2 0.2 {}
 T {Pull-down of G3} 3400 0 0 0 0.3 0.3 {}
@@ -44,9 +45,9 @@ T {Pull-up of G1} 0 900 0 0 0.3 0.3 {}
 T {200u: cuts P1 within about 50 ns of its gate drive} 200 1000 0 0 0.2 0.2 {}
 T {Pull-up gate} 0 1110 0 0 0.3 0.3 {}
 T {selector PGA, PGB; clamp CPA, CPB with bleeder CPR;
-RPG to the well selector; limited sink BDP to MPH.
-10 units of sink move PG by 2 V in about 150 ns;
-1 MOhm turns the pull-up off when the sink lets go} 1260 1000 0 0 0.2 0.2 {}
+RPG to the well selector, so PG stays near G1 and not
+at the pin under reverse; limited sink BDP to MPH: 10 units of sink move PG by 2 V
+in about 150 ns; 1 MOhm turns the pull-up off when the sink lets go} 1260 1000 0 0 0.2 0.2 {}
 T {Rail midpoint} 1700 900 0 0 0.3 0.3 {}
 T {KD for the rail-side cascodes. 2 x 2 MOhm: 0.3 uA;
 never from VCTL alone, which falls below VSS under reverse supply} 2560 1000 0 0 0.2 0.2 {}
@@ -63,12 +64,17 @@ T {Hold string} 0 1800 0 0 0.3 0.3 {}
 T {taps T2 0.77 and T3 0.40 of G1, compensated.
 6 MOhm: 1 uA at 8 V; capacitors track a 100 ns gate edge} 1100 1900 0 0 0.2 0.2 {}
 T {Holds} 1700 1800 0 0 0.3 0.3 {}
-T {D1, F2 hold G2: blocking diode from G1, follower on T2;
+T {D1, D1B, F2 hold G2: blocking diodes from G1, follower on T2;
 1 mA for 50 ns against the gate's coupling to the falling channel} 2360 1900 0 0 0.2 0.2 {}
 T {D3, F3 hold G3: blocking diode from G2, follower on T3;
 lifts G3 after the collapse so P3 opens and the selectors take over} 2360 1990 0 0 0.2 0.2 {}
 T {Q3A, Q3B clamp T3: keep F3's gate within 2 V of G3
 under reverse supply with the rail held} 2360 2080 0 0 0.2 0.2 {}
+T {D1, D1B and RH2 (2 MOhm to N1): about 1 uA flows while the stack is
+off, so the two diodes take 1 to 2 V of the third of the pin between
+G1 and G2 and F2 the rest (F2 alone held 3.04 V in a 10 us hot-plug
+at slow_hot). RH2 ends on N1, not G2: current into G2 would lift it
+above N1 through its weak selector and add to P2's gate-drain voltage} 2360 2170 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -1000 0 0 {name=p1 lab=VPIN}
 C {iopin.sym} -300 -970 0 0 {name=p2 lab=VRAIL}
 C {iopin.sym} -300 -940 0 0 {name=p3 lab=VSS}
@@ -163,6 +169,14 @@ C {lab_pin.sym} 3720 -880 2 0 {name=l62 lab=W1}
 C {sg13g2_pr/rppd.sym} 3940 -880 0 0 {name=RW1 w=0.5e-6 l=1950e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3940 -910 0 0 {name=l63 lab=WS1}
 C {lab_pin.sym} 3940 -850 0 0 {name=l64 lab=W1}
+C {sg13g2_pr/rhigh.sym} 4100 -880 0 0 {name=RWS w=0.5e-6 l=1700e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 -910 0 0 {name=l64b lab=VPIN}
+C {lab_pin.sym} 4100 -850 0 0 {name=l64c lab=WS1}
+T {5 MOhm: holds WS1, and through RPG the pull-up gate PG,
+at VPIN while P1 is half on and neither selector conducts
+(0.1 to 0.6 V across P1); otherwise PG sags to 0.3 V below
+VPIN and the 200u pull-up holds G1 up against the hold sink.
+Draws 0.4 uA from N1 under reverse} 4180 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3460 -760 0 0 {name=W2A l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3480 -790 2 0 {name=l65 lab=N1}
 C {lab_pin.sym} 3440 -760 0 0 {name=l66 lab=N2}
@@ -189,7 +203,7 @@ C {lab_pin.sym} 3720 -640 2 0 {name=l82 lab=W3}
 C {sg13g2_pr/rppd.sym} 3940 -640 0 0 {name=RW3 w=0.5e-6 l=1950e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3940 -670 0 0 {name=l83 lab=WS3}
 C {lab_pin.sym} 3940 -610 0 0 {name=l84 lab=W3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 -380 0 0 {name=G1A l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -380 0 0 {name=G1A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -410 2 0 {name=l85 lab=VPIN}
 C {lab_pin.sym} 40 -380 0 0 {name=l86 lab=N1}
 C {lab_pin.sym} 80 -350 2 0 {name=l87 lab=G1}
@@ -199,7 +213,7 @@ C {lab_pin.sym} 320 -410 2 0 {name=l89 lab=N1}
 C {lab_pin.sym} 280 -380 0 0 {name=l90 lab=VPIN}
 C {lab_pin.sym} 320 -350 2 0 {name=l91 lab=G1}
 C {lab_pin.sym} 320 -380 2 0 {name=l92 lab=W1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 -260 0 0 {name=G2A l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -260 0 0 {name=G2A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -290 2 0 {name=l93 lab=N1}
 C {lab_pin.sym} 40 -260 0 0 {name=l94 lab=N2}
 C {lab_pin.sym} 80 -230 2 0 {name=l95 lab=G2}
@@ -209,7 +223,7 @@ C {lab_pin.sym} 320 -290 2 0 {name=l97 lab=N2}
 C {lab_pin.sym} 280 -260 0 0 {name=l98 lab=N1}
 C {lab_pin.sym} 320 -230 2 0 {name=l99 lab=G2}
 C {lab_pin.sym} 320 -260 2 0 {name=l100 lab=W2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 -140 0 0 {name=G3A l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -140 0 0 {name=G3A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -170 2 0 {name=l101 lab=N2}
 C {lab_pin.sym} 40 -140 0 0 {name=l102 lab=VRAIL}
 C {lab_pin.sym} 80 -110 2 0 {name=l103 lab=G3}
@@ -318,7 +332,7 @@ C {lab_pin.sym} 80 570 2 0 {name=l181 lab=D1A}
 C {lab_pin.sym} 40 600 0 0 {name=l182 lab=CON}
 C {lab_pin.sym} 80 630 2 0 {name=l183 lab=D1S}
 C {lab_pin.sym} 80 600 2 0 {name=l184 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 720 0 0 {name=M1H l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 720 0 0 {name=M1H l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 690 2 0 {name=l185 lab=D1S}
 C {lab_pin.sym} 40 720 0 0 {name=l186 lab=VBN}
 C {lab_pin.sym} 80 750 2 0 {name=l187 lab=VSS}
@@ -353,7 +367,7 @@ C {lab_pin.sym} 1780 450 2 0 {name=l209 lab=D2A}
 C {lab_pin.sym} 1740 480 0 0 {name=l210 lab=CON}
 C {lab_pin.sym} 1780 510 2 0 {name=l211 lab=D2S}
 C {lab_pin.sym} 1780 480 2 0 {name=l212 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 600 0 0 {name=M2H l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 600 0 0 {name=M2H l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 570 2 0 {name=l213 lab=D2S}
 C {lab_pin.sym} 1740 600 0 0 {name=l214 lab=VBN}
 C {lab_pin.sym} 1780 630 2 0 {name=l215 lab=VSS}
@@ -381,7 +395,7 @@ C {lab_pin.sym} 3480 330 2 0 {name=l231 lab=D3A}
 C {lab_pin.sym} 3440 360 0 0 {name=l232 lab=CON}
 C {lab_pin.sym} 3480 390 2 0 {name=l233 lab=D3S}
 C {lab_pin.sym} 3480 360 2 0 {name=l234 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3460 480 0 0 {name=M3H l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3460 480 0 0 {name=M3H l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3480 450 2 0 {name=l235 lab=D3S}
 C {lab_pin.sym} 3440 480 0 0 {name=l236 lab=VBN}
 C {lab_pin.sym} 3480 510 2 0 {name=l237 lab=VSS}
@@ -530,8 +544,8 @@ C {lab_pin.sym} 60 2130 0 0 {name=l321 lab=T3}
 C {lab_pin.sym} 60 2190 0 0 {name=l322 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1920 0 0 {name=D1 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1890 2 0 {name=l323 lab=G1}
-C {lab_pin.sym} 1740 1920 0 0 {name=l324 lab=HD2}
-C {lab_pin.sym} 1780 1950 2 0 {name=l325 lab=HD2}
+C {lab_pin.sym} 1740 1920 0 0 {name=l324 lab=HD2A}
+C {lab_pin.sym} 1780 1950 2 0 {name=l325 lab=HD2A}
 C {lab_pin.sym} 1780 1920 2 0 {name=l326 lab=W1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2040 0 0 {name=F2 l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 2010 2 0 {name=l327 lab=HD2}
@@ -558,3 +572,11 @@ C {lab_pin.sym} 2260 2010 2 0 {name=l343 lab=Q3}
 C {lab_pin.sym} 2220 2040 0 0 {name=l344 lab=T3}
 C {lab_pin.sym} 2260 2070 2 0 {name=l345 lab=T3}
 C {lab_pin.sym} 2260 2040 2 0 {name=l346 lab=W3}
+C {sg13g2_pr/rhigh.sym} 1760 2280 0 0 {name=RH2 w=0.5e-6 l=680e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 2250 0 0 {name=l346a lab=HD2}
+C {lab_pin.sym} 1760 2310 0 0 {name=l346b lab=N1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 2160 0 0 {name=D1B l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 2130 2 0 {name=l346c lab=HD2A}
+C {lab_pin.sym} 1740 2160 0 0 {name=l346d lab=HD2}
+C {lab_pin.sym} 1780 2190 2 0 {name=l346e lab=HD2}
+C {lab_pin.sym} 1780 2160 2 0 {name=l346f lab=W1}

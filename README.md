@@ -31,7 +31,42 @@ Tying TRIM0 to VSS raises the trip by one step of about 40 mV, tying TRIM1 lower
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (xschem netlists of the six leaf blocks under the hand-written top level), from runs of `signoff sim signoff/milldam_guard.toml BENCH --corner C` made on 2026-12-22, one for each bench at each of the four corners (tt, slow_hot, slow_cold, fast_hot; trip with its 10 mismatch samples at each). "Worst" is the worst value over the corners the row names; nothing here is from an extracted layout, since none is drawn yet. CI's `signoff run` judges the same rows again.
+
+| Row | Limit | Worst (schematic) | Where | Status |
+|---|---|---|---|---|
+| function_typical: pass, block and flag 5 V, pass again | 1 | 1 | tt | met |
+| function | 1 | 1 at every corner | all | met |
+| drop at 3.0 V, 10 mA | at most 200 mV (stretch 120) | 105.4 mV | slow_hot | met, stretch met |
+| stress_sweep: 0 to 8 V | at most 3.0 V | 2.738 V | slow_cold | met |
+| stress_reverse: -5 V, rail at 0 V and 3.3 V | at most 3.0 V | 2.931 V | slow_cold | met in signoff sim; open in signoff run (tool:, see below) |
+| stress_step: supply to 8 V in 10 us | at most 3.0 V | 2.769 V | slow_hot | met |
+| reverse_current_rail0 | at most 1.0 mA (stretch 0.3) | 0.306 mA | fast_hot | met; stretch missed at fast_hot only |
+| reverse_current_rail33 | at most 1.0 mA (stretch 0.3) | 0.382 mA | fast_hot | met; stretch missed at fast_hot only |
+| trip_rise | 3.72 to 3.92 V | 3.821 to 3.828 V | all | met |
+| trip_rise_mismatch, 10 samples | 3.72 to 3.92 V | 3.805 to 3.833 V | fast_hot, slow_cold | met |
+| hysteresis | 50 to 100 mV | 74.7 to 79.8 mV | all | met |
+| hysteresis_mismatch, 10 samples | 50 to 100 mV | 74.3 to 80.6 mV | all | met |
+| rail_peak in the step | at most 4.1 V | 3.825 V | slow_cold | met |
+| powerup_fast rail and FLAG | at most 20 us | 0 us, 0 us | all | met |
+| powerup_slow rail and FLAG | at most 20 us | 0 us, 0 us | all | met |
+| control_current | at most 40 uA at tt | 32.8 uA | tt | met (57.2 uA at fast_hot, which the row does not judge) |
+| bias_startup | 1 | 1 | all | met |
+| model_trip, model_bench, model_reset | | not built | | open |
+| hotplug_stress (project) | at most 3.0 V | 2.919 V | slow_hot | met |
+| hotplug_rail_peak (project) | at most 4.1 V | 3.799 V | fast_hot | met |
+| step_noload_stress (project) | at most 3.0 V | 2.763 V | slow_hot | met |
+| step_noload_rail_peak (project) | at most 4.1 V | 3.914 V | slow_cold | met |
+| backfeed_current (project) | at most 1.0 mA | 0.107 mA | fast_hot | met |
+| backfeed_stress (project) | at most 3.0 V | 2.419 V | fast_hot | met |
+| release_stress (project) | at most 3.0 V | 2.561 V | slow_cold | met |
+| release_rail (project) | at most 20 us | 3.03 us | slow_cold | met |
+| trim0_shift (project) | 20 to 60 mV | 34.7 to 37.6 mV | all | met |
+| trim1_shift (project) | -100 to -60 mV | -78.1 to -75.1 mV | all | met |
+| trim_both_shift (project) | -60 to -20 mV | -42.9 to -42.6 mV | all | met |
+| reverse_fixed_stress, _rail0, _rail33 (project) | as the locked reverse rows | 2.931 V, 0.306 mA, 0.382 mA | slow_cold, fast_hot | met |
+
+The locked reverse rows (stress_reverse, reverse_current_rail0, reverse_current_rail33) hold the pin at -5 V and the rail at fixed levels at every corner, so their deck has no supply that follows the corner's vdd. signoff then asks the row for a reason, which a locked row cannot take from the project, so `signoff run` cannot judge them; they stand in `signoff/pending` with a reason that starts with 'tool:', and the project rows reverse_fixed_* judge the same figures against the same limits. Everything else that is open is listed in `signoff/pending`, which CI prints.
 
 ## Using it
 

@@ -75,6 +75,27 @@ Fix: MR, a 2u/1u PMOS from the rail to g3 gated from a tap of a rhigh divider be
 At slow_cold the release bench put 3.01 V between MR's gate and drain: the divider's 4 MOhm and about 0.1 pF of parasitics gave X a time constant of 100 ns against a 40 ns collapse of the rail, while g3 dipped.
 Fix: the tap at 0.45 of the way from the rail to N1, and 0.55 and 0.45 pF of cmim across the two halves. The release bench is back to 2.60 V at slow_cold.
 
+### The forward selector beats the hold after the boost
+On the 1 ms power-up at slow_cold the rail stayed more than 200 mV short for 141 us after the pin reached 3.0 V. The boost closed the stack, but once it ended g3 rose again.
+Cause: P3's forward gate selector (4u/1u) passed 4.7 uA from N2 to g3 with only a few hundred millivolts across P3, more than the three-unit hold (1.8 uA) could sink.
+Fix: forward selector halves of 0.3u/10u on all three gates and four-unit holds; the reverse halves stay 4u/1u. The forward half only has to turn its device off when the control path lets go, which the pull-up and the gate clamps do fast.
+
+### Pull-up gate sagging with the well selector
+On the 1 ms power-up at tt, P1 stayed half on through the whole ramp (0.4 V across it at 10 mA) and the rail came within 200 mV of the pin only 96 us after 3.0 V.
+Cause: with 0.1 to 0.6 V across P1 neither half of P1's well selector conducts, so WS1 sagged 0.3 V below VPIN. The pull-up's gate hangs from WS1 through 1 MOhm, so the 200u pull-up was half on and held g1 up against the hold sink. Without a boost (the slow ramp gives no edge on CON) nothing broke the balance.
+Fix: 5 MOhm of rhigh from VPIN to WS1, which holds WS1 and the pull-up gate at VPIN while the selector is dead. Taking the pull-up gate's resistor straight from VPIN also worked, but under reverse supply it left the gate 70 mV lower and put 2.94 V on the pull-up's blocking diode at tt.
+
+### Hold follower F2 at 3.04 V in the hot-plug
+In the 0 to 8 V hot-plug in 10 us at slow_hot, F2 (the follower that holds g2) held 3.04 V from drain to source at the top of the edge; at tt it was 2.85 V, and 2.69 V stayed across it once the pin settled at 8 V.
+Cause: while the stack is off, g1 sits at the pin and g2 at N1, a third of the pin lower, and nothing draws current through the blocking diode D1, so D1 takes nothing and F2 takes the whole third. During a fast edge g2 lags N1 through its weak forward selector, and that lag adds to it.
+Fix: a second blocking diode in series with D1 (D1B, also 200u) and 2 MOhm of rhigh (RH2) from F2's drain to N1. About 1 uA then flows through the two diodes while the stack is off, so they take 1 to 2 V and F2 the rest. In the scratch run at slow_hot F2 fell to 2.68 V at the edge and 2.26 V settled. Two tries failed: bleeders from each follower's drain to the gate it holds (RH2 to g2, RH3 to g3) brought F2 to 2.64 V, but the current lifted g2 and g3 about 0.2 V above their channels through the weak forward selectors, and P3 then held 2.88 to 2.90 V from gate to drain in every 8 V run; one diode with a bleeder to N1 gave 2.91 V, since a wide diode drops only 0.17 V at 1 uA at 125 C. F3's chain stays as it was (2.60 V at most in the same run).
+
+### Share after a trip outside 10% of thirds
+The design review asks N1 and N2 to be within 10% of thirds 1 us after the trip in the step bench. With the weak forward selectors the bench prints share_error_pct 15.2% at tt and 12.1 to 21.4% over the corners; with the 4u/1u selectors of the first cut it was 4.8% at tt and 10.6% at slow_cold.
+Cause: after the collapse P2 turns off only once N1 has fallen to g2 plus a threshold, and F2 holds g2 at 0.77 of g1 less its own threshold, about 0.56 of the pin at a trip near 4 V. The 0.3u/10u forward selector, which must stay weak so the holds win at turn-on, then lifts g2 to N1 over microseconds. T2 cannot move up: at 8 V F2 would lift g2 above N1 and put more than 3 V from P2's gate to N2.
+Tried: T3 at 0.45 of g1 instead of 0.40 (segments 460u, 640u, 900u) brought N2 from 13% to 6% low at tt, but N1 stayed 16% low and the step's worst device rose from 2.75 to 2.85 V at fast_hot; reverted.
+Not fixed: every device-voltage row holds at every corner (worst 2.77 V in the step), so the share error costs no limit. It stays in signoff/pending as step_share.
+
 ## Control path
 
 ### Devices outside the model range
@@ -84,6 +105,15 @@ Fix: every device is now within W 0.3 to 10 um per finger and L up to 10 um. The
 ### Start-up device that never turned on at slow_cold
 The usual start-up device from VBP to VBN had its source on VBN, and body effect left it off; the core started on its own 1.5 us after VCTL reached 1.9 V.
 Fix: the start-up node pulls VBP to VSS.
+
+### Bias core held near zero by leakage
+With 1 nS from every node to VSS (the simulator's rshunt) the first start-up, a weak pull-up that acts only while VBN is near 0, let the core settle at a few nanoamps: enough to turn the pull-up off, far too little to run the control path.
+Cause: the start-up judged the core by VBN's voltage, and a leaking core has a VBN close to its running value.
+Fix: a start-up that compares currents. Copies of the core's NMOS read its current against a mirror of the PMOS side, and an injection device pulls VBP down until the core carries 0.4 to 0.75 of its settled current; two long devices on VCTL limit the injection to 4 uA so the core's devices stay in saturation.
+
+### Start-up capacitor too large
+A 40 fF capacitor from VCTL to the start-up node, meant to speed the start on a fast ramp, pushed the node below VSS on a fast fall of VCTL and lifted it into injection on a fast rise, overshooting the core by 1.5 uA.
+Fix: about 7 fF.
 
 ### Comparator second stage loading the first
 A second-stage PMOS of twice the mirror put 80 fF on the first stage and gave 150 to 490 ns of delay.
@@ -97,6 +127,12 @@ Fix: a 0.3u/10u inverter, under 1 uA while the ramp crosses it, and decoupling o
 At the trip the FLAG buffer charged its 1 pF load from VCTL. VCTL fell from 2.11 V to 1.47 V, the comparator lost its supply, and the control path oscillated every 0.25 us (seen with TRIM1 tied low).
 Cause: VCTL is fed through 100 kOhm, which cannot replace 2 pC quickly.
 Fix: a FLAG output stage limited to a few uA (0.5u/4u and 0.3u/4u) and 5 pF of cmim on VCTL. The trip is now read at the comparator output, since FLAG's edge is slow on purpose.
+
+## Benches
+
+### Benches fixed at 3.3 V
+The first benches ran the pin at 3.3 V at every corner, so a corner's supply (3.0 V at the slow corners, 3.6 V at fast_hot) never reached the circuit, and signoff refused the rows.
+Fix: every bench that powers the switch from its supply now takes the corner's vdd: the power-up ramps end at vdd, the step and the sweep start from it, and the trip and trim ramps start from it. Power-up times count from the source reaching 3.0 V, since the pin lags the source by 10 mV at 10 mA and at a 3.0 V corner never reaches 3.0 V itself. The reverse and back-feed benches hold fixed voltages at every corner by definition; their rows say so, and the locked reverse rows, which cannot carry that reason, stand in signoff/pending.
 
 ## Simulation
 
