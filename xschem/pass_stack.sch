@@ -63,18 +63,18 @@ T {top cascode on KD splits the rail;
 T {Hold string} 0 1800 0 0 0.3 0.3 {}
 T {taps T2 0.77 and T3 0.40 of G1, compensated.
 6 MOhm: 1 uA at 8 V; capacitors track a 100 ns gate edge} 1100 1900 0 0 0.2 0.2 {}
-T {Holds} 1700 1800 0 0 0.3 0.3 {}
+T {Holds} 1700 2200 0 0 0.3 0.3 {}
 T {D1, D1B, F2 hold G2: blocking diodes from G1, follower on T2;
-1 mA for 50 ns against the gate's coupling to the falling channel} 2360 1900 0 0 0.2 0.2 {}
+1 mA for 50 ns against the gate's coupling to the falling channel} 2360 2300 0 0 0.2 0.2 {}
 T {D3, F3 hold G3: blocking diode from G2, follower on T3;
-lifts G3 after the collapse so P3 opens and the selectors take over} 2360 1990 0 0 0.2 0.2 {}
+lifts G3 after the collapse so P3 opens and the selectors take over} 2360 2390 0 0 0.2 0.2 {}
 T {Q3A, Q3B clamp T3: keep F3's gate within 2 V of G3
-under reverse supply with the rail held} 2360 2080 0 0 0.2 0.2 {}
+under reverse supply with the rail held} 2360 2480 0 0 0.2 0.2 {}
 T {D1, D1B and RH2 (2 MOhm to N1): about 1 uA flows while the stack is
 off, so the two diodes take 1 to 2 V of the third of the pin between
 G1 and G2 and F2 the rest (F2 alone held 3.04 V in a 10 us hot-plug
 at slow_hot). RH2 ends on N1, not G2: current into G2 would lift it
-above N1 through its weak selector and add to P2's gate-drain voltage} 2360 2170 0 0 0.2 0.2 {}
+above N1 through its weak selector and add to P2's gate-drain voltage} 2360 2570 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -1000 0 0 {name=p1 lab=VPIN}
 C {iopin.sym} -300 -970 0 0 {name=p2 lab=VRAIL}
 C {iopin.sym} -300 -940 0 0 {name=p3 lab=VSS}
@@ -542,41 +542,41 @@ C {lab_pin.sym} 60 2070 0 0 {name=l320 lab=T3}
 C {sg13g2_pr/cap_cmim.sym} 60 2160 0 0 {name=CT3 model=cap_cmim w=27.7e-6 l=27.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 2130 0 0 {name=l321 lab=T3}
 C {lab_pin.sym} 60 2190 0 0 {name=l322 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1920 0 0 {name=D1 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 1890 2 0 {name=l323 lab=G1}
-C {lab_pin.sym} 1740 1920 0 0 {name=l324 lab=HD2A}
-C {lab_pin.sym} 1780 1950 2 0 {name=l325 lab=HD2A}
-C {lab_pin.sym} 1780 1920 2 0 {name=l326 lab=W1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2040 0 0 {name=F2 l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 2010 2 0 {name=l327 lab=HD2}
-C {lab_pin.sym} 1740 2040 0 0 {name=l328 lab=T2}
-C {lab_pin.sym} 1780 2070 2 0 {name=l329 lab=G2}
-C {lab_pin.sym} 1780 2040 2 0 {name=l330 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1920 0 0 {name=D3 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1890 2 0 {name=l331 lab=G2}
-C {lab_pin.sym} 1980 1920 0 0 {name=l332 lab=HD3}
-C {lab_pin.sym} 2020 1950 2 0 {name=l333 lab=HD3}
-C {lab_pin.sym} 2020 1920 2 0 {name=l334 lab=W2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2040 0 0 {name=F3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 2010 2 0 {name=l335 lab=HD3}
-C {lab_pin.sym} 1980 2040 0 0 {name=l336 lab=T3}
-C {lab_pin.sym} 2020 2070 2 0 {name=l337 lab=G3}
-C {lab_pin.sym} 2020 2040 2 0 {name=l338 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1920 0 0 {name=Q3A l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 1890 2 0 {name=l339 lab=G3}
-C {lab_pin.sym} 2220 1920 0 0 {name=l340 lab=Q3}
-C {lab_pin.sym} 2260 1950 2 0 {name=l341 lab=Q3}
-C {lab_pin.sym} 2260 1920 2 0 {name=l342 lab=W3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 2040 0 0 {name=Q3B l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 2010 2 0 {name=l343 lab=Q3}
-C {lab_pin.sym} 2220 2040 0 0 {name=l344 lab=T3}
-C {lab_pin.sym} 2260 2070 2 0 {name=l345 lab=T3}
-C {lab_pin.sym} 2260 2040 2 0 {name=l346 lab=W3}
-C {sg13g2_pr/rhigh.sym} 1760 2280 0 0 {name=RH2 w=0.5e-6 l=680e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1760 2250 0 0 {name=l346a lab=HD2}
-C {lab_pin.sym} 1760 2310 0 0 {name=l346b lab=N1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 2160 0 0 {name=D1B l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 2130 2 0 {name=l346c lab=HD2A}
-C {lab_pin.sym} 1740 2160 0 0 {name=l346d lab=HD2}
-C {lab_pin.sym} 1780 2190 2 0 {name=l346e lab=HD2}
-C {lab_pin.sym} 1780 2160 2 0 {name=l346f lab=W1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 2320 0 0 {name=D1 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 2290 2 0 {name=l323 lab=G1}
+C {lab_pin.sym} 1740 2320 0 0 {name=l324 lab=HD2A}
+C {lab_pin.sym} 1780 2350 2 0 {name=l325 lab=HD2A}
+C {lab_pin.sym} 1780 2320 2 0 {name=l326 lab=W1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2560 0 0 {name=F2 l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 2530 2 0 {name=l327 lab=HD2}
+C {lab_pin.sym} 1740 2560 0 0 {name=l328 lab=T2}
+C {lab_pin.sym} 1780 2590 2 0 {name=l329 lab=G2}
+C {lab_pin.sym} 1780 2560 2 0 {name=l330 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2320 0 0 {name=D3 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2290 2 0 {name=l331 lab=G2}
+C {lab_pin.sym} 1980 2320 0 0 {name=l332 lab=HD3}
+C {lab_pin.sym} 2020 2350 2 0 {name=l333 lab=HD3}
+C {lab_pin.sym} 2020 2320 2 0 {name=l334 lab=W2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2440 0 0 {name=F3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2410 2 0 {name=l335 lab=HD3}
+C {lab_pin.sym} 1980 2440 0 0 {name=l336 lab=T3}
+C {lab_pin.sym} 2020 2470 2 0 {name=l337 lab=G3}
+C {lab_pin.sym} 2020 2440 2 0 {name=l338 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 2320 0 0 {name=Q3A l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 2290 2 0 {name=l339 lab=G3}
+C {lab_pin.sym} 2220 2320 0 0 {name=l340 lab=Q3}
+C {lab_pin.sym} 2260 2350 2 0 {name=l341 lab=Q3}
+C {lab_pin.sym} 2260 2320 2 0 {name=l342 lab=W3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 2440 0 0 {name=Q3B l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 2410 2 0 {name=l343 lab=Q3}
+C {lab_pin.sym} 2220 2440 0 0 {name=l344 lab=T3}
+C {lab_pin.sym} 2260 2470 2 0 {name=l345 lab=T3}
+C {lab_pin.sym} 2260 2440 2 0 {name=l346 lab=W3}
+C {sg13g2_pr/rhigh.sym} 1760 2680 0 0 {name=RH2 w=0.5e-6 l=680e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 2650 0 0 {name=l346a lab=HD2}
+C {lab_pin.sym} 1760 2710 0 0 {name=l346b lab=N1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 2440 0 0 {name=D1B l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 2410 2 0 {name=l346c lab=HD2A}
+C {lab_pin.sym} 1740 2440 0 0 {name=l346d lab=HD2}
+C {lab_pin.sym} 1780 2470 2 0 {name=l346e lab=HD2}
+C {lab_pin.sym} 1780 2440 2 0 {name=l346f lab=W1}
