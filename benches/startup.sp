@@ -6,7 +6,8 @@ vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rsupply supply vpin 1
 
 * Make the control supply and the bias
-xclamp vpin vctl 0 ctl_clamp
+xclamp vpin vctl 0 nw2 ctl_clamp
+xwellclamp nw2 0 ddnwpsub w=12e-6 l=12e-6
 vbias_supply vctl bias_supply 0
 xbias bias_supply 0 vbn vbp bias
 

@@ -19,6 +19,7 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 set num_threads=1
 echo running the trip ramps
 tran 20n 170u 0 20n uic
+write vmax.raw
 
 * read the pin where the comparator output crosses half of VCTL, up and down
 let half = v(xdut.vctl)/2

@@ -3,7 +3,7 @@
 .subckt milldam_guard VPIN VRAIL VSS VREF TRIM0 TRIM1 FLAG
 
 * control supply and bias
-xclamp VPIN VCTL VSS ctl_clamp
+xclamp VPIN VCTL VSS NW2 ctl_clamp
 xbias VCTL VSS VBN VBP bias
 
 * trip sensing
@@ -20,8 +20,10 @@ xstack VPIN VRAIL VSS VCTL VBN CON BOOST PUON DISON W1 W2 W3 pass_stack
 xwell1 W1 VSS ddnwpsub w=100e-6 l=100e-6
 xwell2 W2 VSS ddnwpsub w=90e-6 l=90e-6
 xwell3 W3 VSS ddnwpsub w=90e-6 l=90e-6
-* The control blocks' PMOS wells all sit on VCTL.
+* The control blocks' PMOS wells sit on VCTL, but for the clamp's second diode,
+* whose well is its own source NW2.
 xwellctl VCTL VSS ddnwpsub w=45e-6 l=45e-6
+xwellclamp NW2 VSS ddnwpsub w=12e-6 l=12e-6
 
 * estimated wire loads between blocks
 xwire_vpin VPIN VSS cparasitic c=500f

@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {Gate driver} -300 -560 0 0 0.5 0.5 {}
-T {ready: two unit sinks against a 0.3u/10u source on VBP, a few percent of a unit
-once the bias runs and fully on before, so NR falls only when the bias runs} 0 -500 0 0 0.2 0.2 {}
+T {ready: two unit sinks against 4 MOhm of rhigh from VCTL (0.5 uA at 2 V, a quarter
+of the sinks once the bias runs); with the bias off nothing but the resistor acts on NR,
+so NR stays at VCTL and holds CON low whatever the leakage} 0 -500 0 0 0.2 0.2 {}
 T {CON = NOR(CMP, NR), buffered; PUON and DISON are its complement,
 sized for the discharge gate of about 60 fF} 0 -80 0 0 0.2 0.2 {}
 T {boost one-shot: a quarter unit into 1 pF holds BOOST for about 5 us after CON rises;
@@ -25,11 +26,9 @@ C {opin.sym} -260 -300 0 0 {name=p7 lab=BOOST}
 C {opin.sym} -260 -270 0 0 {name=p8 lab=PUON}
 C {opin.sym} -260 -240 0 0 {name=p9 lab=DISON}
 C {opin.sym} -260 -210 0 0 {name=p10 lab=FLAG}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=RU l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -430 2 0 {name=l1 lab=VCTL}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=VBP}
-C {lab_pin.sym} 20 -370 2 0 {name=l3 lab=NR}
-C {lab_pin.sym} 20 -400 2 0 {name=l4 lab=VCTL}
+C {sg13g2_pr/rhigh.sym} 20 -400 0 0 {name=RU w=0.5e-6 l=1470e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=VCTL}
+C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=NR}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -260 0 0 {name=RS l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -290 2 0 {name=l5 lab=NR}
 C {lab_pin.sym} -20 -260 0 0 {name=l6 lab=VBN}

@@ -47,7 +47,9 @@ T {Pull-up gate} 0 1110 0 0 0.3 0.3 {}
 T {selector PGA, PGB; clamp CPA, CPB with bleeder CPR;
 RPG to the well selector, so PG stays near G1 and not
 at the pin under reverse; limited sink BDP to MPH: 10 units of sink move PG by 2 V
-in about 150 ns; 1 MOhm turns the pull-up off when the sink lets go} 1260 1000 0 0 0.2 0.2 {}
+in about 150 ns; 1 MOhm turns the pull-up off when the sink lets go;
+MPC and MPB both on K2: PG sits near VPIN less 2 V, so MPC on K1 (0.8 VPIN)
+saw 3.03 V from gate to source at 3.9 V of pin with no shunt} 1260 1000 0 0 0.2 0.2 {}
 T {Rail midpoint} 1700 900 0 0 0.3 0.3 {}
 T {KD for the rail-side cascodes. 2 x 2 MOhm: 0.3 uA;
 never from VCTL alone, which falls below VSS under reverse supply} 2560 1000 0 0 0.2 0.2 {}
@@ -177,6 +179,8 @@ at VPIN while P1 is half on and neither selector conducts
 (0.1 to 0.6 V across P1); otherwise PG sags to 0.3 V below
 VPIN and the 200u pull-up holds G1 up against the hold sink.
 Draws 0.4 uA from N1 under reverse} 4180 -900 0 0 0.2 0.2 {}
+T {RWS2 and RWS3, 5 MOhm: the same rest for W2 and W3,
+so no well floats while its selector is dead (on state)} 4180 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3460 -760 0 0 {name=W2A l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3480 -790 2 0 {name=l65 lab=N1}
 C {lab_pin.sym} 3440 -760 0 0 {name=l66 lab=N2}
@@ -190,6 +194,9 @@ C {lab_pin.sym} 3720 -760 2 0 {name=l72 lab=W2}
 C {sg13g2_pr/rppd.sym} 3940 -760 0 0 {name=RW2 w=0.5e-6 l=1950e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3940 -790 0 0 {name=l73 lab=WS2}
 C {lab_pin.sym} 3940 -730 0 0 {name=l74 lab=W2}
+C {sg13g2_pr/rhigh.sym} 4100 -760 0 0 {name=RWS2 w=0.5e-6 l=1700e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 -790 0 0 {name=l74b lab=N1}
+C {lab_pin.sym} 4100 -730 0 0 {name=l74c lab=WS2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3460 -640 0 0 {name=W3A l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3480 -670 2 0 {name=l75 lab=N2}
 C {lab_pin.sym} 3440 -640 0 0 {name=l76 lab=VRAIL}
@@ -203,6 +210,9 @@ C {lab_pin.sym} 3720 -640 2 0 {name=l82 lab=W3}
 C {sg13g2_pr/rppd.sym} 3940 -640 0 0 {name=RW3 w=0.5e-6 l=1950e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3940 -670 0 0 {name=l83 lab=WS3}
 C {lab_pin.sym} 3940 -610 0 0 {name=l84 lab=W3}
+C {sg13g2_pr/rhigh.sym} 4100 -640 0 0 {name=RWS3 w=0.5e-6 l=1700e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 -670 0 0 {name=l84b lab=N2}
+C {lab_pin.sym} 4100 -610 0 0 {name=l84c lab=WS3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 -380 0 0 {name=G1A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -410 2 0 {name=l85 lab=VPIN}
 C {lab_pin.sym} 40 -380 0 0 {name=l86 lab=N1}
@@ -448,7 +458,7 @@ C {lab_pin.sym} 1120 1050 2 0 {name=l273 lab=DPC}
 C {lab_pin.sym} 1120 1020 2 0 {name=l274 lab=W1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1140 0 0 {name=MPC l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1110 2 0 {name=l275 lab=DPC}
-C {lab_pin.sym} 1080 1140 0 0 {name=l276 lab=K1}
+C {lab_pin.sym} 1080 1140 0 0 {name=l276 lab=K2}
 C {lab_pin.sym} 1120 1170 2 0 {name=l277 lab=DPB}
 C {lab_pin.sym} 1120 1140 2 0 {name=l278 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1260 0 0 {name=MPB l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
