@@ -36,5 +36,16 @@ let flag_clear_us = (flag_raw + abs(flag_raw))/2
 echo "rail_ok_us = $&rail_ok_us"
 echo "flag_clear_us = $&flag_clear_us"
 
+* count CON's transitions before the source reaches 3.0 V; a level counts as high
+* above half of VCTL and above 0.3 V, so CON and VCTL both near 0 count as low
+let con_high = (v(xdut.con) gt 0.5*v(xdut.vctl)) * (v(xdut.con) gt 0.3)
+let points = length(con_high)
+let con_now = con_high[1,points-1]
+let con_before = con_high[0,points-2]
+let time_now = time[1,points-1]
+let flips = abs(con_now - con_before) * (time_now lt t_3v)
+let con_toggles = mean(flips) * (points - 1)
+echo "con_toggles = $&con_toggles"
+
 .endc
 .end

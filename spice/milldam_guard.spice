@@ -11,7 +11,7 @@ xdivider VPIN VSS VCTL CMP TRIM0 TRIM1 TAP divider
 xcomparator VCTL VSS VBN TAP VREF CMP comparator
 
 * gate drive and pass stack
-xdriver VCTL VSS VBN VBP CMP CON BOOST PUON DISON FLAG gate_driver
+xdriver VCTL VSS VBN VBP CMP CON BOOST PUON DISON FLAG TAP gate_driver
 xstack VPIN VRAIL VSS VCTL VBN CON BOOST PUON DISON W1 W2 W3 pass_stack
 
 * n-well to substrate junctions

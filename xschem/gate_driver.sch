@@ -7,7 +7,10 @@ E {}
 T {Gate driver} -300 -560 0 0 0.5 0.5 {}
 T {ready: two unit sinks against 4 MOhm of rhigh from VCTL (0.5 uA at 2 V, a quarter
 of the sinks once the bias runs); with the bias off nothing but the resistor acts on NR,
-so NR stays at VCTL and holds CON low whatever the leakage} 0 -500 0 0 0.2 0.2 {}
+so NR stays at VCTL and holds CON low whatever the leakage;
+UV in series gated from the trip divider's tap SENSE (0.31 of VPIN): ready only above
+a pin of about 2 to 2.7 V over corners, so CON lets go before the gates, a clamp
+voltage below the pin, would be driven below VSS in a power-down} 0 -500 0 0 0.2 0.2 {}
 T {CON = NOR(CMP, NR), buffered; PUON and DISON are its complement,
 sized for the discharge gate of about 60 fF} 0 -80 0 0 0.2 0.2 {}
 T {boost one-shot: a quarter unit into 1 pF holds BOOST for about 5 us after CON rises;
@@ -26,13 +29,19 @@ C {opin.sym} -260 -300 0 0 {name=p7 lab=BOOST}
 C {opin.sym} -260 -270 0 0 {name=p8 lab=PUON}
 C {opin.sym} -260 -240 0 0 {name=p9 lab=DISON}
 C {opin.sym} -260 -210 0 0 {name=p10 lab=FLAG}
+C {ipin.sym} -260 -180 0 0 {name=p11 lab=SENSE}
 C {sg13g2_pr/rhigh.sym} 20 -400 0 0 {name=RU w=0.5e-6 l=1470e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=VCTL}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=NR}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -260 0 0 {name=RS l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -290 2 0 {name=l5 lab=NR}
 C {lab_pin.sym} -20 -260 0 0 {name=l6 lab=VBN}
-C {lab_pin.sym} 20 -230 2 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 -230 2 0 {name=l7 lab=RSM}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -160 0 0 {name=UV l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -190 2 0 {name=l7b lab=RSM}
+C {lab_pin.sym} -20 -160 0 0 {name=l7c lab=SENSE}
+C {lab_pin.sym} 20 -130 2 0 {name=l7d lab=VSS}
+C {lab_pin.sym} 20 -160 2 0 {name=l7e lab=VSS}
 C {lab_pin.sym} 20 -260 2 0 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=NCP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l9 lab=VCTL}
