@@ -7,11 +7,14 @@ xclamp VPIN VCTL VSS NW2 ctl_clamp
 xbias VCTL VSS VBN VBP bias
 
 * trip sensing
-xdivider VPIN VSS VCTL CMP TRIM0 TRIM1 TAP divider
+xdivider VPIN VSS VCTL CMP TRIM0 TRIM1 TAP VREF REFUV UVOK divider
 xcomparator VCTL VSS VBN TAP VREF CMP comparator
 
+* undervoltage sensing
+xuvcomp VCTL VSS VBN TAP REFUV UVOK comparator
+
 * gate drive and pass stack
-xdriver VCTL VSS VBN VBP CMP CON BOOST PUON DISON FLAG TAP gate_driver
+xdriver VCTL VSS VBN VBP CMP CON BOOST PUON DISON FLAG UVOK gate_driver
 xstack VPIN VRAIL VSS VCTL VBN CON BOOST PUON DISON W1 W2 W3 pass_stack
 
 * n-well to substrate junctions
@@ -32,6 +35,8 @@ xwire_vctl VCTL VSS cparasitic c=60f
 xwire_vbn VBN VSS cparasitic c=120f
 xwire_vbp VBP VSS cparasitic c=20f
 xwire_tap TAP VSS cparasitic c=20f
+xwire_refuv REFUV VSS cparasitic c=20f
+xwire_uvok UVOK VSS cparasitic c=30f
 xwire_vref VREF VSS cparasitic c=20f
 xwire_cmp CMP VSS cparasitic c=30f
 xwire_con CON VSS cparasitic c=60f

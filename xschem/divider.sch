@@ -19,6 +19,9 @@ C {ipin.sym} -260 -390 0 0 {name=p4 lab=CMP}
 C {ipin.sym} -260 -360 0 0 {name=p5 lab=TRIM0}
 C {ipin.sym} -260 -330 0 0 {name=p6 lab=TRIM1}
 C {opin.sym} -260 -300 0 0 {name=p7 lab=TAP}
+C {ipin.sym} -260 -270 0 0 {name=p8 lab=VREF}
+C {opin.sym} -260 -240 0 0 {name=p9 lab=REFUV}
+C {ipin.sym} -260 -210 0 0 {name=p10 lab=UVOK}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RT w=1e-6 l=1326.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=VPIN}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=TAP}
@@ -79,3 +82,22 @@ C {lab_pin.sym} 820 650 2 0 {name=l43 lab=CMPB}
 C {lab_pin.sym} 780 680 0 0 {name=l44 lab=CMP}
 C {lab_pin.sym} 820 710 2 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 820 680 2 0 {name=l46 lab=VSS}
+T {Undervoltage reference} 900 -560 0 0 0.3 0.3 {}
+T {REFUV is 0.653 of VREF, so the undervoltage comparator, TAP against REFUV, trips at
+a pin of 2.5 V; 10 MOhm of rhigh load the reference's 10 kOhm by 0.1%, 4 mV of trip.
+SU shorts RU3 while UVOK is high: 0.627 of VREF, 100 mV of hysteresis at the pin,
+so the comparator does not chatter on a slow ramp; SU sees under 0.1 V} 1200 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=RU1 w=0.5e-6 l=1276e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -430 0 0 {name=l40 lab=VREF}
+C {lab_pin.sym} 900 -370 0 0 {name=l41 lab=REFUV}
+C {sg13g2_pr/rhigh.sym} 900 -260 0 0 {name=RU2 w=0.5e-6 l=2145e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -290 0 0 {name=l42 lab=REFUV}
+C {lab_pin.sym} 900 -230 0 0 {name=l43 lab=RUM}
+C {sg13g2_pr/rhigh.sym} 900 -120 0 0 {name=RU3 w=0.5e-6 l=255e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -150 0 0 {name=l44 lab=RUM}
+C {lab_pin.sym} 900 -90 0 0 {name=l45 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -120 0 0 {name=SU l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -150 2 0 {name=lSUd lab=RUM}
+C {lab_pin.sym} 1080 -120 0 0 {name=lSUg lab=UVOK}
+C {lab_pin.sym} 1120 -90 2 0 {name=lSUs lab=VSS}
+C {lab_pin.sym} 1120 -120 2 0 {name=lSUb lab=VSS}

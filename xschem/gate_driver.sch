@@ -5,12 +5,15 @@ V {}
 S {}
 E {}
 T {Gate driver} -300 -560 0 0 0.5 0.5 {}
-T {ready: two unit sinks against 4 MOhm of rhigh from VCTL (0.5 uA at 2 V, a quarter
-of the sinks once the bias runs); with the bias off nothing but the resistor acts on NR,
-so NR stays at VCTL and holds CON low whatever the leakage;
-UV in series gated from the trip divider's tap SENSE (0.31 of VPIN): ready only above
-a pin of about 2 to 2.7 V over corners, so CON lets go before the gates, a clamp
-voltage below the pin, would be driven below VSS in a power-down} 0 -500 0 0 0.2 0.2 {}
+T {ready: NA, two unit sinks (RS on VBN) in series with UV against 4 MOhm of rhigh from VCTL
+(0.5 uA at 2 V); with the bias off nothing but RU acts on NA, so NR stays high and holds CON
+low whatever the leakage. UVOK, the undervoltage comparator, is high above a pin of 2.5 V;
+below it UV is off and UP (0.3u/4u, 2 uA) lifts NA in about 50 ns, so CON also lets go in a
+power-down before the gates, a clamp voltage below the pin, are driven below VSS. UVOK's
+glitches of tens of ns (comparator kickback as CON switches) move NA by under 0.2 V} 0 -640 0 0 0.2 0.2 {}
+T {Schmitt SP1 to SN3, all 0.3u/10u: under 1 uA while NA crosses slowly as the bias starts;
+an ordinary gate there drew enough crowbar current to sag VCTL by 0.2 V through its
+100 kOhm feed, and CON chattered} 400 -560 0 0 0.2 0.2 {}
 T {CON = NOR(CMP, NR), buffered; PUON and DISON are its complement,
 sized for the discharge gate of about 60 fF} 0 -80 0 0 0.2 0.2 {}
 T {boost one-shot: a quarter unit into 1 pF holds BOOST for about 5 us after CON rises;
@@ -29,19 +32,14 @@ C {opin.sym} -260 -300 0 0 {name=p7 lab=BOOST}
 C {opin.sym} -260 -270 0 0 {name=p8 lab=PUON}
 C {opin.sym} -260 -240 0 0 {name=p9 lab=DISON}
 C {opin.sym} -260 -210 0 0 {name=p10 lab=FLAG}
-C {ipin.sym} -260 -180 0 0 {name=p11 lab=SENSE}
+C {ipin.sym} -260 -180 0 0 {name=p11 lab=UVOK}
 C {sg13g2_pr/rhigh.sym} 20 -400 0 0 {name=RU w=0.5e-6 l=1470e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=VCTL}
-C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=NR}
+C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=NA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -260 0 0 {name=RS l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -290 2 0 {name=l5 lab=NR}
+C {lab_pin.sym} 20 -290 2 0 {name=l5 lab=NA}
 C {lab_pin.sym} -20 -260 0 0 {name=l6 lab=VBN}
 C {lab_pin.sym} 20 -230 2 0 {name=l7 lab=RSM}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -160 0 0 {name=UV l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -190 2 0 {name=l7b lab=RSM}
-C {lab_pin.sym} -20 -160 0 0 {name=l7c lab=SENSE}
-C {lab_pin.sym} 20 -130 2 0 {name=l7d lab=VSS}
-C {lab_pin.sym} 20 -160 2 0 {name=l7e lab=VSS}
 C {lab_pin.sym} 20 -260 2 0 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=NCP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l9 lab=VCTL}
@@ -206,3 +204,53 @@ C {lab_pin.sym} 820 1290 2 0 {name=l135 lab=FLAG}
 C {lab_pin.sym} 780 1320 0 0 {name=l136 lab=FLAGN}
 C {lab_pin.sym} 820 1350 2 0 {name=l137 lab=VSS}
 C {lab_pin.sym} 820 1320 2 0 {name=l138 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -420 0 0 {name=SP1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -450 2 0 {name=lSP1s lab=VCTL}
+C {lab_pin.sym} 380 -420 0 0 {name=lSP1g lab=NA}
+C {lab_pin.sym} 420 -390 2 0 {name=lSP1d lab=SX}
+C {lab_pin.sym} 420 -420 2 0 {name=lSP1b lab=VCTL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -320 0 0 {name=SP2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -350 2 0 {name=lSP2s lab=SX}
+C {lab_pin.sym} 380 -320 0 0 {name=lSP2g lab=NA}
+C {lab_pin.sym} 420 -290 2 0 {name=lSP2d lab=NAB}
+C {lab_pin.sym} 420 -320 2 0 {name=lSP2b lab=VCTL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -320 0 0 {name=SP3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -350 2 0 {name=lSP3s lab=SX}
+C {lab_pin.sym} 540 -320 0 0 {name=lSP3g lab=NAB}
+C {lab_pin.sym} 580 -290 2 0 {name=lSP3d lab=VSS}
+C {lab_pin.sym} 580 -320 2 0 {name=lSP3b lab=VCTL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -220 0 0 {name=SN2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -250 2 0 {name=lSN2d lab=NAB}
+C {lab_pin.sym} 380 -220 0 0 {name=lSN2g lab=NA}
+C {lab_pin.sym} 420 -190 2 0 {name=lSN2s lab=SY}
+C {lab_pin.sym} 420 -220 2 0 {name=lSN2b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -120 0 0 {name=SN1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -150 2 0 {name=lSN1d lab=SY}
+C {lab_pin.sym} 380 -120 0 0 {name=lSN1g lab=NA}
+C {lab_pin.sym} 420 -90 2 0 {name=lSN1s lab=VSS}
+C {lab_pin.sym} 420 -120 2 0 {name=lSN1b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 -220 0 0 {name=SN3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -250 2 0 {name=lSN3d lab=VCTL}
+C {lab_pin.sym} 540 -220 0 0 {name=lSN3g lab=NAB}
+C {lab_pin.sym} 580 -190 2 0 {name=lSN3s lab=SY}
+C {lab_pin.sym} 580 -220 2 0 {name=lSN3b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -160 0 0 {name=UV l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -190 2 0 {name=lUVd lab=RSM}
+C {lab_pin.sym} -20 -160 0 0 {name=lUVg lab=UVOK}
+C {lab_pin.sym} 20 -130 2 0 {name=lUVs lab=VSS}
+C {lab_pin.sym} 20 -160 2 0 {name=lUVb lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -420 0 0 {name=UP l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -450 2 0 {name=lUPs lab=VCTL}
+C {lab_pin.sym} 180 -420 0 0 {name=lUPg lab=UVOK}
+C {lab_pin.sym} 220 -390 2 0 {name=lUPd lab=NA}
+C {lab_pin.sym} 220 -420 2 0 {name=lUPb lab=VCTL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -320 0 0 {name=NRP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -350 2 0 {name=lNRPs lab=VCTL}
+C {lab_pin.sym} 740 -320 0 0 {name=lNRPg lab=NAB}
+C {lab_pin.sym} 780 -290 2 0 {name=lNRPd lab=NR}
+C {lab_pin.sym} 780 -320 2 0 {name=lNRPb lab=VCTL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 -220 0 0 {name=NRN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -250 2 0 {name=lNRNd lab=NR}
+C {lab_pin.sym} 740 -220 0 0 {name=lNRNg lab=NAB}
+C {lab_pin.sym} 780 -190 2 0 {name=lNRNs lab=VSS}
+C {lab_pin.sym} 780 -220 2 0 {name=lNRNb lab=VSS}
