@@ -2,8 +2,10 @@ Rising and falling trip of the pin at mid code
 
 .include spice/milldam_guard.spice
 
-* power up to the supply, move to 3.5 V, ramp to 4.1 V and back at 10 mV/us
-vsupply supply 0 pwl(0 0 10u {vdd} 30u {vdd} 40u 3.5 100u 4.1 110u 4.1 170u 3.5)
+* power up to the supply, move to 3.7 V, ramp to 3.95 V and down to 3.6 V at 10 mV/us;
+* a trip beyond the rows' limits (3.72 to 3.92 V, 50 to 100 mV of hysteresis) either
+* falls inside the ramps or leaves no crossing, which fails the run
+vsupply supply 0 pwl(0 0 10u {vdd} 20u {vdd} 25u 3.7 50u 3.95 53u 3.95 88u 3.6)
 rsupply supply vpin 1
 bref refsource 0 v = min(1.2, 0.6*v(supply))
 rref refsource vref 10k
@@ -18,14 +20,14 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 .control
 set num_threads=1
 echo running the trip ramps
-tran 20n 170u 0 20n uic
+tran 20n 88u 0 20n uic
 write vmax.raw
 
 * read the pin where the comparator output crosses half of VCTL, up and down
 let half = v(xdut.vctl)/2
 let above = v(xdut.cmp) - half
-meas tran t_rise when above=0 rise=1 from=40u
-meas tran t_fall when above=0 fall=1 from=100u
+meas tran t_rise when above=0 rise=1 from=25u
+meas tran t_fall when above=0 fall=1 from=50u
 meas tran rise_v find v(vpin) at=$&t_rise
 meas tran fall_v find v(vpin) at=$&t_fall
 let hyst_mv = (rise_v - fall_v)*1000

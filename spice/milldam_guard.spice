@@ -11,10 +11,10 @@ xdivider VPIN VSS VCTL CMP TRIM0 TRIM1 TAP VREF REFUV UVOK divider
 xcomparator VCTL VSS VBN TAP VREF CMP comparator
 
 * undervoltage sensing
-xuvcomp VCTL VSS VBN TAP REFUV UVOK comparator
+xuvcomp VCTL VSS VBN REFUV TAP UVLOW comparator
 
 * gate drive and pass stack
-xdriver VCTL VSS VBN VBP CMP CON BOOST PUON DISON FLAG UVOK gate_driver
+xdriver VCTL VSS VBN VBP CMP CON BOOST PUON DISON FLAG UVLOW UVOK gate_driver
 xstack VPIN VRAIL VSS VCTL VBN CON BOOST PUON DISON W1 W2 W3 pass_stack
 
 * n-well to substrate junctions
@@ -36,6 +36,7 @@ xwire_vbn VBN VSS cparasitic c=120f
 xwire_vbp VBP VSS cparasitic c=20f
 xwire_tap TAP VSS cparasitic c=20f
 xwire_refuv REFUV VSS cparasitic c=20f
+xwire_uvlow UVLOW VSS cparasitic c=20f
 xwire_uvok UVOK VSS cparasitic c=30f
 xwire_vref VREF VSS cparasitic c=20f
 xwire_cmp CMP VSS cparasitic c=30f

@@ -7,10 +7,11 @@ E {}
 T {Gate driver} -300 -560 0 0 0.5 0.5 {}
 T {ready: NA, two unit sinks (RS on VBN) in series with UV against 4 MOhm of rhigh from VCTL
 (0.5 uA at 2 V); with the bias off nothing but RU acts on NA, so NR stays high and holds CON
-low whatever the leakage. UVOK, the undervoltage comparator, is high above a pin of 2.5 V;
-below it UV is off and UP (0.3u/4u, 2 uA) lifts NA in about 50 ns, so CON also lets go in a
-power-down before the gates, a clamp voltage below the pin, are driven below VSS. UVOK's
-glitches of tens of ns (comparator kickback as CON switches) move NA by under 0.2 V} 0 -640 0 0 0.2 0.2 {}
+low whatever the leakage. UVLOW, the undervoltage comparator, is high below a pin of 2.5 V and
+also while VCTL is too low for the comparator to work, which is why it is taken inverted:
+then UV is off and UP (0.3u/4u, 2 uA) lifts NA in about 50 ns, so CON also lets go in a
+power-down before the gates, a clamp voltage below the pin, are driven below VSS. Glitches
+of tens of ns on UVLOW (comparator kickback as CON switches) move NA by under 0.2 V} 0 -680 0 0 0.2 0.2 {}
 T {Schmitt SP1 to SN3, all 0.3u/10u: under 1 uA while NA crosses slowly as the bias starts;
 an ordinary gate there drew enough crowbar current to sag VCTL by 0.2 V through its
 100 kOhm feed, and CON chattered} 400 -560 0 0 0.2 0.2 {}
@@ -32,7 +33,8 @@ C {opin.sym} -260 -300 0 0 {name=p7 lab=BOOST}
 C {opin.sym} -260 -270 0 0 {name=p8 lab=PUON}
 C {opin.sym} -260 -240 0 0 {name=p9 lab=DISON}
 C {opin.sym} -260 -210 0 0 {name=p10 lab=FLAG}
-C {ipin.sym} -260 -180 0 0 {name=p11 lab=UVOK}
+C {ipin.sym} -260 -180 0 0 {name=p11 lab=UVLOW}
+C {opin.sym} -260 -150 0 0 {name=p12 lab=UVOK}
 C {sg13g2_pr/rhigh.sym} 20 -400 0 0 {name=RU w=0.5e-6 l=1470e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=VCTL}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=NA}
@@ -254,3 +256,13 @@ C {lab_pin.sym} 780 -250 2 0 {name=lNRNd lab=NR}
 C {lab_pin.sym} 740 -220 0 0 {name=lNRNg lab=NAB}
 C {lab_pin.sym} 780 -190 2 0 {name=lNRNs lab=VSS}
 C {lab_pin.sym} 780 -220 2 0 {name=lNRNb lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -420 0 0 {name=UIP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -450 2 0 {name=lUIPs lab=VCTL}
+C {lab_pin.sym} 980 -420 0 0 {name=lUIPg lab=UVLOW}
+C {lab_pin.sym} 1020 -390 2 0 {name=lUIPd lab=UVOK}
+C {lab_pin.sym} 1020 -420 2 0 {name=lUIPb lab=VCTL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -320 0 0 {name=UIN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -350 2 0 {name=lUINd lab=UVOK}
+C {lab_pin.sym} 980 -320 0 0 {name=lUINg lab=UVLOW}
+C {lab_pin.sym} 1020 -290 2 0 {name=lUINs lab=VSS}
+C {lab_pin.sym} 1020 -320 2 0 {name=lUINb lab=VSS}
