@@ -33,7 +33,9 @@ T {tap clamps KA to KD, one across each lower segment:
 one threshold per segment under reverse supply,
 off in forward (each sees at most 0.2 VPIN)} 4560 -250 0 0 0.2 0.2 {}
 T {Pull-down of G1} 0 0 0 0 0.3 0.3 {}
-T {BD1 keeps the n+ drain junction off G1 under reverse supply;
+T {BD1 keeps the n+ drain junction off G1 under reverse supply; 40u, so it drops little at
+the boost current: M1C's gate sits at 0.8 VPIN while BD1 and the clamp set its source,
+and with 10u it saw 2.88 V from gate to source near the trip at slow_cold;
 three cascodes on K1 to K3 split 8 V;
 hold sink M1H 4 units, boost sink M1Y 10 units} 420 100 0 0 0.2 0.2 {}
 T {Pull-down of G2} 1700 0 0 0 0.3 0.3 {}
@@ -317,7 +319,7 @@ C {lab_pin.sym} 3520 -90 2 0 {name=l161 lab=VSS}
 C {lab_pin.sym} 3480 -60 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 3520 -30 2 0 {name=l163 lab=K4}
 C {lab_pin.sym} 3520 -60 2 0 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 120 0 0 {name=BD1 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 120 0 0 {name=BD1 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 90 2 0 {name=l165 lab=G1}
 C {lab_pin.sym} 40 120 0 0 {name=l166 lab=D1C}
 C {lab_pin.sym} 80 150 2 0 {name=l167 lab=D1C}
