@@ -65,8 +65,10 @@ T {Rail discharge} 3400 900 0 0 0.3 0.3 {}
 T {top cascode on KD splits the rail;
 6u/2u bottom sinks about 0.2 mA, above the ladder current at 8 V} 3580 1000 0 0 0.2 0.2 {}
 T {Hold string} 0 1800 0 0 0.3 0.3 {}
-T {taps T2 0.77 and T3 0.40 of G1, compensated.
-6 MOhm: 1 uA at 8 V; capacitors track a 100 ns gate edge} 1100 1900 0 0 0.2 0.2 {}
+T {taps T2 0.80 and T3 0.40 of G1, compensated (equal R times C in each segment).
+6 MOhm: 1 uA at 8 V; capacitors track a 100 ns gate edge. T2 at 0.80, not 0.77:
+after a trip F2 holds G2 at T2 less its threshold, and at 0.77 P2 kept 0.3 V of
+Vsg and leaked N1 down to 0.63 of the pin at slow_hot (11.4% off its third)} 1100 1900 0 0 0.2 0.2 {}
 T {Holds} 1700 2200 0 0 0.3 0.3 {}
 T {D1, D1B, F2 hold G2: blocking diodes from G1, follower on T2;
 1 mA for 50 ns against the gate's coupling to the falling channel} 2360 2300 0 0 0.2 0.2 {}
@@ -536,19 +538,19 @@ C {lab_pin.sym} 3480 1110 2 0 {name=l307 lab=DD}
 C {lab_pin.sym} 3440 1140 0 0 {name=l308 lab=DISON}
 C {lab_pin.sym} 3480 1170 2 0 {name=l309 lab=VSS}
 C {lab_pin.sym} 3480 1140 2 0 {name=l310 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 300 1920 0 0 {name=T1 w=0.5e-6 l=460e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 300 1920 0 0 {name=T1 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1890 0 0 {name=l311 lab=G1}
 C {lab_pin.sym} 300 1950 0 0 {name=l312 lab=T2}
-C {sg13g2_pr/rhigh.sym} 300 2040 0 0 {name=T2 w=0.5e-6 l=740e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 300 2040 0 0 {name=T2 w=0.5e-6 l=800e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 2010 0 0 {name=l313 lab=T2}
 C {lab_pin.sym} 300 2070 0 0 {name=l314 lab=T3}
 C {sg13g2_pr/rhigh.sym} 300 2160 0 0 {name=T3 w=0.5e-6 l=800e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 2130 0 0 {name=l315 lab=T3}
 C {lab_pin.sym} 300 2190 0 0 {name=l316 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 60 1920 0 0 {name=CT1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 1920 0 0 {name=CT1 model=cap_cmim w=39.2e-6 l=39.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 1890 0 0 {name=l317 lab=G1}
 C {lab_pin.sym} 60 1950 0 0 {name=l318 lab=T2}
-C {sg13g2_pr/cap_cmim.sym} 60 2040 0 0 {name=CT2 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 2040 0 0 {name=CT2 model=cap_cmim w=27.7e-6 l=27.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 2010 0 0 {name=l319 lab=T2}
 C {lab_pin.sym} 60 2070 0 0 {name=l320 lab=T3}
 C {sg13g2_pr/cap_cmim.sym} 60 2160 0 0 {name=CT3 model=cap_cmim w=27.7e-6 l=27.7e-6 m=1 spiceprefix=X}
