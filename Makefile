@@ -5,7 +5,7 @@ CELLS    := pass_stack gate_driver ctl_clamp bias divider comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/milldam_guard.toml
 
-.PHONY: all netlist test sim signoff clean
+.PHONY: all netlist test sim signoff crossings clean
 
 all: netlist
 
@@ -28,6 +28,10 @@ sim: netlist
 # run the whole sign-off
 signoff: netlist
 	signoff run $(CONFIG)
+
+# run each block bench at the crossing corners and write doc/crossings.md
+crossings: netlist
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build spec
