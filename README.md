@@ -65,6 +65,7 @@ Every figure below is from the schematic (xschem netlists of the six leaf blocks
 | trim1_shift (project) | -100 to -60 mV | -78.1 to -75.1 mV | all | met |
 | trim_both_shift (project) | -60 to -20 mV | -42.9 to -42.6 mV | all | met |
 | reverse_fixed_stress, _rail0, _rail33 (project) | as the locked reverse rows | 2.931 V, 0.306 mA, 0.382 mA | slow_cold, fast_hot | met |
+| comparator_delay (project) | at most 150 ns | 44.96 ns (comparator_delay, 2026-12-23) | slow_cold | met |
 
 The locked reverse rows (stress_reverse, reverse_current_rail0, reverse_current_rail33) hold the pin at -5 V and the rail at fixed levels at every corner, so their deck has no supply that follows the corner's vdd. signoff then asks the row for a reason, which a locked row cannot take from the project, so `signoff run` cannot judge them; they stand in `signoff/pending` with a reason that starts with 'tool:', and the project rows reverse_fixed_* judge the same figures against the same limits. Everything else that is open is listed in `signoff/pending`, which CI prints.
 
@@ -80,6 +81,12 @@ Run the tests (the netlists, then the worst-device-voltage script's tests):
 
     make netlist test
 
+Run each leaf block's own bench once at each crossing corner that the specification's ranges allow (slow and cold, fast and hot at 3.0 V, slow transistors with bcs passives, fast transistors with wcs passives), two at a time, and rewrite doc/crossings.md with the figures and every failure:
+
+    make crossings
+
+The crossing corners live in `crossings/milldam_guard.crossings.toml`, which includes the sign-off configuration and adds them, so CI never judges a row there.
+
 `.ci/run` installs what is missing, builds the netlists, runs the tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`, and ends with a line of passed and failed steps.
 
 ## Layout of the sources
@@ -88,10 +95,12 @@ Run the tests (the netlists, then the worst-device-voltage script's tests):
 |---|---|
 | `xschem/` | the six leaf blocks as xschem schematics: pass_stack, gate_driver, ctl_clamp, bias, divider, comparator |
 | `spice/milldam_guard.spice` | the top level, with the n-well diodes of the stack and the estimated wire loads |
-| `benches/` | one ngspice deck for each row of the specification and of the project's own rows |
+| `benches/` | one ngspice deck for each row of the specification and of the project's own rows, and one for each leaf block alone with its neighbours as loads (stack_drop, driver_delay, clamp_vctl, bias_unit, divider_ratio, comparator_delay) |
+| `crossings/` | the configuration with the crossing corners, for `make crossings` |
 | `scripts/vmax.tcl` | the largest \|Vgs\|, \|Vds\| and \|Vgd\| of every sg13_hv device over a run |
+| `scripts/crossings.tcl` | runs the block benches at the crossing corners and writes doc/crossings.md |
 | `signoff/` | the configuration, the locked limits and the list of open items |
-| `doc/` | the design review, the design failures met and their fixes |
+| `doc/` | the design review, the design failures met and their fixes, the block benches at the crossing corners |
 
 ## Simulation settings
 

@@ -128,6 +128,11 @@ At the trip the FLAG buffer charged its 1 pF load from VCTL. VCTL fell from 2.11
 Cause: VCTL is fed through 100 kOhm, which cannot replace 2 pC quickly.
 Fix: a FLAG output stage limited to a few uA (0.5u/4u and 0.3u/4u) and 5 pF of cmim on VCTL. The trip is now read at the comparator output, since FLAG's edge is slow on purpose.
 
+### VCTL outside its budget at the crossings
+clamp_vctl puts VCTL at 1.72 V with the pin at 3.0 V at ff and 125 C (the fast_hot_3v0 crossing, and fast_hot too, though its own supply is 3.6 V), at 1.78 V at ff and 27 C with wcs resistors (ff_wcs), and at 2.88 V with the pin at 8 V at ss and 27 C with bcs resistors (ss_bcs), against 1.8 to 2.8 V (schematic, doc/crossings.md, runs of 2026-12-23).
+Cause: the clamp's rhigh and its diode stack spread apart. Fast diodes run low at 3.0 V, hot ones most of all, and a wcs rhigh (1700 instead of 1360 ohm/sq) feeds them less current; a bcs rhigh (1020 ohm/sq) feeds slow diodes about a third more current at 8 V.
+Not fixed: at those crossings the bias, the comparator and the gate driver still meet their own figures (doc/crossings.md).
+
 ## Benches
 
 ### Benches fixed at 3.3 V
