@@ -21,25 +21,29 @@ xbias vctl 0 vbn vbp bias
 
 * the gate driver, fed by the comparator, loaded by the pass stack's gates and 1 pF on FLAG
 xcomparator vctl 0 vbn inp vref cmp comparator
-xdivider vpin 0 vctl cmp trim0 trim1 tap divider
-xdriver vctl 0 vbn vbp cmp con boost puon dison flag gate_driver
+xdivider vpin 0 vctl cmp trim0 trim1 tap vref refuv uvok divider
+xuvcomp vctl 0 vbn refuv tap uvlow comparator
+xdriver vctl 0 vbn vbp cmp con boost puon dison flag uvlow uvok gate_driver
 xstack vctl 0 vbn con boost puon dison stack_gates
 xcflag flag 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
 * add the top level's wire loads
-cwire_vctl vctl 0 60f
-cwire_vbn vbn 0 120f
-cwire_vbp vbp 0 20f
-cwire_inp inp 0 20f
-cwire_vref vref 0 20f
-cwire_cmp cmp 0 30f
-cwire_con con 0 60f
-cwire_boost boost 0 60f
-cwire_puon puon 0 40f
-cwire_dison dison 0 40f
-cwire_flag flag 0 20f
-cwire_trim0 trim0 0 20f
-cwire_trim1 trim1 0 20f
+xwire_vctl vctl 0 cparasitic c=60f
+xwire_vbn vbn 0 cparasitic c=120f
+xwire_vbp vbp 0 cparasitic c=20f
+xwire_inp inp 0 cparasitic c=20f
+xwire_vref vref 0 cparasitic c=20f
+xwire_cmp cmp 0 cparasitic c=30f
+xwire_con con 0 cparasitic c=60f
+xwire_boost boost 0 cparasitic c=60f
+xwire_puon puon 0 cparasitic c=40f
+xwire_dison dison 0 cparasitic c=40f
+xwire_flag flag 0 cparasitic c=20f
+xwire_trim0 trim0 0 cparasitic c=20f
+xwire_trim1 trim1 0 cparasitic c=20f
+xwire_refuv refuv 0 cparasitic c=20f
+xwire_uvlow uvlow 0 cparasitic c=20f
+xwire_uvok uvok 0 cparasitic c=30f
 
 .control
 set num_threads=1

@@ -27,15 +27,15 @@ xwell2 w2 0 ddnwpsub w=90e-6 l=90e-6
 xwell3 w3 0 ddnwpsub w=90e-6 l=90e-6
 
 * add the top level's wire loads
-cwire_vpin vpin 0 500f
-cwire_vrail vrail 0 500f
-cwire_vctl vctl 0 60f
-cwire_vbn vbn 0 120f
-cwire_vbp vbp 0 20f
-cwire_con con 0 60f
-cwire_boost boost 0 60f
-cwire_puon puon 0 40f
-cwire_dison dison 0 40f
+xwire_vpin vpin 0 cparasitic c=500f
+xwire_vrail vrail 0 cparasitic c=500f
+xwire_vctl vctl 0 cparasitic c=60f
+xwire_vbn vbn 0 cparasitic c=120f
+xwire_vbp vbp 0 cparasitic c=20f
+xwire_con con 0 cparasitic c=60f
+xwire_boost boost 0 cparasitic c=60f
+xwire_puon puon 0 cparasitic c=40f
+xwire_dison dison 0 cparasitic c=40f
 
 .control
 set num_threads=1

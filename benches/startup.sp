@@ -42,8 +42,8 @@ xgate_p5 vctl vbp vctl vctl sg13_hv_pmos w=4u l=4u ng=1
 xgate_p6 vctl vbp vctl vctl sg13_hv_pmos w=4u l=4u ng=1
 
 * Add the wiring
-cwire_bn vbn 0 120f
-cwire_bp vbp 0 20f
+xwire_bn vbn 0 cparasitic c=120f
+xwire_bp vbp 0 cparasitic c=20f
 
 .control
 set num_threads=1
