@@ -91,10 +91,16 @@ Cause: while the stack is off, g1 sits at the pin and g2 at N1, a third of the p
 Fix: a second blocking diode in series with D1 (D1B, also 200u) and 2 MOhm of rhigh (RH2) from F2's drain to N1. About 1 uA then flows through the two diodes while the stack is off, so they take 1 to 2 V and F2 the rest. In the scratch run at slow_hot F2 fell to 2.68 V at the edge and 2.26 V settled. Two tries failed: bleeders from each follower's drain to the gate it holds (RH2 to g2, RH3 to g3) brought F2 to 2.64 V, but the current lifted g2 and g3 about 0.2 V above their channels through the weak forward selectors, and P3 then held 2.88 to 2.90 V from gate to drain in every 8 V run; one diode with a bleeder to N1 gave 2.91 V, since a wide diode drops only 0.17 V at 1 uA at 125 C. F3's chain stays as it was (2.60 V at most in the same run).
 
 ### Share after a trip outside 10% of thirds
-The design review asks N1 and N2 to be within 10% of thirds 1 us after the trip in the step bench. With the weak forward selectors the bench prints share_error_pct 15.2% at tt and 12.1 to 21.4% over the corners; with the 4u/1u selectors of the first cut it was 4.8% at tt and 10.6% at slow_cold.
-Cause: after the collapse P2 turns off only once N1 has fallen to g2 plus a threshold, and F2 holds g2 at 0.77 of g1 less its own threshold, about 0.56 of the pin at a trip near 4 V. The 0.3u/10u forward selector, which must stay weak so the holds win at turn-on, then lifts g2 to N1 over microseconds. T2 cannot move up: at 8 V F2 would lift g2 above N1 and put more than 3 V from P2's gate to N2.
-Tried: T3 at 0.45 of g1 instead of 0.40 (segments 460u, 640u, 900u) brought N2 from 13% to 6% low at tt, but N1 stayed 16% low and the step's worst device rose from 2.75 to 2.85 V at fast_hot; reverted.
-Not fixed: every device-voltage row holds at every corner (worst 2.77 V in the step), so the share error costs no limit. It stays in signoff/pending as step_share.
+The design review asks N1 and N2 to be within 10% of thirds 1 us after the trip in the step bench. With the weak forward selectors and the 1 nS shunt the bench printed share_error_pct 15.2% at tt and 12.1 to 21.4% over the corners; with the shunt gone and gear order 2 it printed 7.8% at tt and 11.4% at slow_hot, where N1 sat at 0.63 of the pin.
+Cause: after the collapse F2 holds g2 at T2 less its own threshold (about 1 V with body effect), and with T2 at 0.77 of g1 that left P2 about 0.3 V of Vsg. At 125 C the 4.5 mm device leaks enough there to pull N1 toward N2, and the 0.3u/10u forward selector, which must stay weak so the holds win at turn-on, cannot slew P2's gate at the 0.3 V/us of the ramp.
+Tried first: T3 at 0.45 of g1 instead of 0.40 brought N2 from 13% to 6% low at tt, but N1 stayed 16% low and the step's worst device rose from 2.75 to 2.85 V at fast_hot; reverted.
+Fix: T2 at 0.80 of g1 (segments 400u, 800u, 800u, cmim rescaled to equal R times C). step share_error_pct is 3.8% at tt, 6.6% at slow_hot, 3.2% at slow_cold and 3.6% at fast_hot (schematic, signoff sim, 2026-12-23), now a project row. The sweep, step and hot plug stay at or below 2.81 V at every corner.
+
+### Top cascode of g1's pull-down near the trip
+With the shunt gone, the release bench put 2.879 V and the trip bench 2.852 V on M1C's gate-source at slow_cold, above the 2.85 V budget.
+Cause: M1C's gate is K1, 0.8 of the pin, and with the switch on near the trip the boost takes its source down to a blocking-diode drop below the gate clamp. Its Vgs is then about Vc plus BD1's drop less 0.2 of the pin.
+Tried first: K1 at 0.7 of the pin. M1C's on-state Vgs fell to 2.51 V, but in the off state at 8 V its source, a threshold with body effect below K1, sank, and its Vds reached 3.03 V in the sweep and 3.33 V in the hot plug at slow_hot; reverted.
+Fix: BD1 40u instead of 10u, which drops less at the boost current. release is 2.840 V and trip 2.807 V at slow_cold (schematic, signoff sim, 2026-12-23).
 
 ## Control path
 
@@ -133,6 +139,26 @@ clamp_vctl puts VCTL at 1.72 V with the pin at 3.0 V at ff and 125 C (the fast_h
 Cause: the clamp's rhigh and its diode stack spread apart. Fast diodes run low at 3.0 V, hot ones most of all, and a wcs rhigh (1700 instead of 1360 ohm/sq) feeds them less current; a bcs rhigh (1020 ohm/sq) feeds slow diodes about a third more current at 8 V.
 Not fixed: at those crossings the bias, the comparator and the gate driver still meet their own figures (doc/crossings.md).
 
+### Pull-up sink cascode at 3.03 V without the shunt
+stress_sweep at slow_cold gave 3.031 V on XMPC, the top cascode of the pull-up's gate sink, with the pin near 3.92 V; release gave 2.976 V on the same device.
+Cause: XMPC's gate sat on K1, 0.8 of the pin, while its source follows PG, about 2 V below the pin. The shunt had pulled W1 down and hidden it.
+Fix: XMPC's gate on K2 (0.6 of the pin), like the cascode below it; PG never rises far enough above its sink for two cascodes on one tap to matter.
+
+### Clamp well tied to VCTL lifted VCTL
+Tying ctl_clamp's second diode (XM2) into the control well on VCTL, so that no well was left without its diode, took VCTL to 3.07 V at 8 V at slow_cold, and the control devices across VCTL (the strap pull-ups, the FLAG output) with it.
+Cause: body effect. XM2's source sits a diode below VCTL.
+Fix: XM2 keeps a well of its own, brought out as port NW2, and the top level gives that well its ddnwpsub.
+
+### Ready read from leakage and start-up
+The ready detector's pull-up was gated from VBP, so with the bias off NR was set by leakage: in the hot plug at slow_cold CON passed 0.8 V with the pin at 1.68 V and VBN at 8 mV, and on the 1 ms ramp CON toggled between 0 and VCTL for pins of 0.87 to 1.35 V.
+Fix: 4 MOhm of rhigh from VCTL to the ready node, a quarter of the two-unit sink once the bias runs, and nothing else acting on it while the bias is off. powerup_slow and hotplug now count CON's transitions before the source reaches 3.0 V, a project row that allows one.
+
+### Gates driven below VSS in a power-down
+With the switch left on while the pin fell from 3.0 V to 0 V in 10 us, the pull-downs kept each gate a clamp voltage below its channel: g1 reached -1.28 V, g2 -0.81 V and g3 -0.44 V at slow_cold, although the wells, now resting at their sources, stayed at 0 V.
+Cause: the bias and the comparator run on VCTL down to a pin of about 1 V, so nothing released CON.
+Tried: an NMOS gated from the trip divider's tap in series with the ready sink. Its threshold spread from 1.45 to 2.2 V of pin over corners and lagged a 10 us fall, g1 still reached -1.15 V at tt, and with the ready node crossing a logic threshold slowly the crowbar current of the gates sagged VCTL by 0.2 V through its 100 kOhm feed, so CON chattered up to 16 times on the 1 ms ramp.
+Fix: a second instance of the comparator compares REFUV, 0.653 of VREF from 10 MOhm of rhigh, with the trip tap, so the switch is released below a pin of 2.5 V; SU shorts part of REFUV's divider while the pin is above that level, 100 mV of hysteresis. The comparator compares REFUV against TAP so that its output, UVLOW, is high below the level and also while VCTL is too low to run it (taken the other way round, it read ready at VCTL 1 V at slow_cold). The ready node feeds a current-starved Schmitt trigger, and UVLOW acts on the ready node through a 0.3u/4u pull-up rather than on NR directly: its glitches of tens of ns, kickback as CON switches, then move the node by under 0.2 V. In powerdown g1 stays above -0.04 V and g2 above -0.23 V at every corner; g3 dips to -0.94 V at slow_cold for about 100 ns while the rail collapses, on the n+ junctions of F3 and RD3 (schematic, signoff sim, 2026-12-23). CON makes one transition on the 1 ms ramp at every corner.
+
 ## Benches
 
 ### Benches fixed at 3.3 V
@@ -150,6 +176,8 @@ Fix: the reverse rows start from an operating point at -5 V and hold it, so no w
 The kit's 0.78 um dantenna on a string tap made the whole circuit take picosecond steps near 0.1 V of pin voltage.
 Fix: diode-connected sg13_hv NMOS between adjacent taps clamp the cascode taps under reverse supply.
 
-### Timestep failures at the trip
-With gear of order 2, ngspice stopped at the comparator's switching point in about half of the corner and netlist variants tried; pivot and gmin settings only moved the failure.
-Fix: gear of order 1 and rshunt of 1 GOhm in the configuration's simulator options. Every bench now completes at tt.
+### Timestep failures at fast logic edges
+With gear order 2 or trap, and no global shunt, ngspice 45 stopped with "timestep too small" at fast logic edges: CON falling at 4.73 us and rising at 6.0 us of the 10 us power-up in function at tt, the comparator and CON at the trip (63.28 us), the end of the boost one-shot, and the undervoltage comparator's edge on the 1 ms ramp. The well diodes named in "trouble with" are not the cause: with them removed the stall stays at the same edge and names the node vpin.
+Cause: `set ngdebug` shows the solution turning to NaN inside the Newton iteration. A step of 10 to 200 ns lands on an edge that takes a nanosecond, the iteration diverges, and a kit model evaluated at the wild iterate overflows: alone, ddnwpsub returns 6e13 A at 300 V of reverse bias and 2.8e89 A at 1 kV, and PSP returns NaN near 1e5 V of junction forward bias, while rhigh, rppd and PSP otherwise stay finite up to 3 kV. Every shorter retry then starts from the NaN, so the step falls to 2.5e-20 s. Slowing one edge (a weak CON inverter, a 100 ns comparator edge in a scratch deck) only moved the stall to the next edge, and a 20 ns maximum step took the 1 ms ramp through at nine times the run time (106 s instead of 12 s).
+Earlier fix, wrong: backward Euler and 1 nS from every node to VSS. The shunt moved floating wells by tenths of a volt and hid up to 0.4 V of device stress.
+Fix: step control that follows each edge as it approaches: trtol=1 in place of ngspice's 7, with gear order 2 and reltol 1e-4, in the configuration's options for every bench. This tightens the truncation-error control; no tolerance is loosened. One stall remained with it, on the 1 ms ramp at slow_cold where the ready detector chattered, and went with the chatter (see "Gates driven below VSS in a power-down").
