@@ -78,3 +78,65 @@ Cases from the second review
      - Fixed
      - ``trim`` runs every strap code and judges the shift from mid code.
      - ``trim``: +36.5, -77.1 and -42.8 mV at tt; within the rows at every corner.
+
+Review of the first landed circuit
+----------------------------------
+
+The landed schematic was read as netlists and waveforms, and its benches were rerun with single changes to the simulator options or the stimulus. Figures in this table are from ``signoff sim`` runs of the schematic made on 2026-12-23, at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - Failing case
+     - Severity
+     - Fix or reason
+     - Bench and figure seen
+   * - A 1 nS shunt on every node (``rshunt``) pulled floating wells 0.3 to 0.5 V below their sources and hid device stress: without it stress_sweep gave 3.031 V on XMPC at slow_cold.
+     - Binding row missed
+     - No global shunt in any bench. XMPC's gate moves from K1 to K2; W2 and W3 get the same 5 MOhm rest as W1; the trip bench gets the worst-device-voltage script.
+     - ``stress_sweep``: 2.71 V at slow_cold, 2.67 V at tt; ``trip``: 2.81 V at slow_cold.
+   * - Backward Euler everywhere, for a stall blamed on the comparator: with gear order 2, function at tt stopped at the gate driver's reset edge.
+     - Every transient figure
+     - The stall is a Newton divergence across a nanosecond logic edge that turns the solution to NaN in a kit model, after which ngspice cannot recover (doc/failures.md). Every bench now runs gear order 2 with trtol=1, a tighter step control, and no bench keeps order 1.
+     - Every bench completes at every corner, but reverse at three corners (see signoff/pending).
+   * - Reverse ramps and supply sequences were not simulated.
+     - Specification's -5 V ramps unshown
+     - See the reverse-ramp rows and signoff/pending.
+     - ``reverse_ramp`` rows.
+   * - W2 and W3 had no rest, so an ordinary power-down stopped the simulation with wells below VSS.
+     - Power-down unbenched
+     - Rests on W2 and W3. The switch is released below a pin of 2.5 V by a second comparator, so the pull-downs do not drive the gates below VSS; a Schmitt ready detector keeps CON from chattering.
+     - ``powerdown``: completes at every corner, wells at or above 0 V, g1 above -0.04 V, worst device 2.38 V; ``dip``: rail back within 2.4 us.
+   * - The ready detector read ready with the bias off, so CON toggled on a slow ramp and passed 0.8 V in a hot plug.
+     - Hot-plug outcome set by leakage
+     - A 4 MOhm rhigh pull-up on the ready node, independent of the bias, and the undervoltage comparator, whose output reads low supply while VCTL is too low to run it.
+     - ``powerup_slow``: ``con_toggles`` 1 at every corner; ``hotplug``: 1 or 0.
+   * - ctl_clamp's XM2 had a well of its own with no well diode.
+     - Reverse current unmodelled
+     - The well is brought out as NW2 and gets its ddnwpsub in the top level. Tying it to VCTL instead lifted VCTL to 3.07 V at 8 V at slow_cold through body effect.
+     - ``stress_sweep``: 2.71 V at slow_cold.
+   * - The lock gave the five reverse rows their reason and added the drawn stack's limits.
+     - Lock check
+     - The lock is copied unchanged; the stand-in rows reverse_fixed_* and their 'tool:' entries are retired.
+     - ``signoff run --only lock`` passes.
+   * - Device-voltage margin: the budget is 2.85 V at every corner, and release (2.88 V) and trip (2.85 V) were above it at slow_cold on M1C.
+     - Margin
+     - BD1, the blocking diode of g1's pull-down, is 40u, so it drops less at the boost current. K1 at 0.7 of the pin was tried and put 3.3 V on M1C in the off state.
+     - ``release``: 2.84 V, ``trip``: 2.81 V at slow_cold.
+   * - Transient sharing: 11.4% at slow_hot against the 10% mark.
+     - Margin
+     - T2 at 0.80 of g1, so F2 holds g2 closer to N1 and P2 does not leak N1 down after a trip.
+     - ``step``: ``share_error_pct`` 3.2 to 6.6% over the corners, a project row.
+   * - Mismatch was run only on the trip and hysteresis.
+     - Sharing under mismatch unshown
+     - Project rows with 10 samples on the worst device voltage of step, release and hot plug at the corner where each is worst.
+     - ``step`` at fast_hot: 2.71 to 2.79 V; ``release`` at slow_cold: 2.82 to 2.86 V; ``hotplug`` at fast_hot: 2.79 to 2.85 V.
+   * - The blocks were never run at the crossings of the specification's ranges.
+     - Corners not closed
+     - ``make crossings`` runs each block's own bench at slow and cold, fast and hot at 3.0 V, and slow transistors with bcs passives and fast transistors with wcs passives, and writes doc/crossings.md.
+     - ctl_clamp misses its VCTL budget of 1.8 to 2.8 V at three crossings (doc/crossings.md); the other blocks meet theirs.
+   * - A planted circuit fault was missing.
+     - Fault coverage
+     - tests/faults/ladder_segment_long.patch draws the middle segment of the share ladder twice as long.
+     - ``stress_sweep`` at tt: 3.92 V against the 3.0 V row, so the row fails.
