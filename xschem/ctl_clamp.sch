@@ -13,6 +13,9 @@ M2's well is its source NW2, a port, so the level above gives it
 its well diode; in the VCTL well its body effect took VCTL to 3.07 V
 at 8 V, slow_cold} 60 -80 0 0 0.2 0.2 {}
 T {wide and short: the stack takes up to 55 uA at 8 V} 60 60 0 0 0.2 0.2 {}
+T {5 MOhm bleeder: under reverse supply it holds NW2 near VSS
+instead of 0.3 V below it, so the well stays off and short of the
+0.255 V point where ngspice stops; 0.3 uA past M2 and M3 in operation} 260 20 0 0 0.2 0.2 {}
 T {5 pF of decoupling: the control logic's switching current
 would otherwise move VCTL through the 100 kOhm feed} 260 -220 0 0 0.2 0.2 {}
 C {iopin.sym} -240 -340 0 0 {name=p1 lab=VPIN}
@@ -40,3 +43,6 @@ C {lab_pin.sym} 20 180 2 0 {name=l14 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l15 lab=VCTL}
 C {lab_pin.sym} 200 -170 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 200 100 0 0 {name=R2 w=0.5e-6 l=1700e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 70 0 0 {name=l17 lab=NW2}
+C {lab_pin.sym} 200 130 0 0 {name=l18 lab=VSS}
