@@ -102,6 +102,11 @@ Cause: M1C's gate is K1, 0.8 of the pin, and with the switch on near the trip th
 Tried first: K1 at 0.7 of the pin. M1C's on-state Vgs fell to 2.51 V, but in the off state at 8 V its source, a threshold with body effect below K1, sank, and its Vds reached 3.03 V in the sweep and 3.33 V in the hot plug at slow_hot; reverted.
 Fix: BD1 40u instead of 10u, which drops less at the boost current. release is 2.840 V and trip 2.807 V at slow_cold (schematic, signoff sim, 2026-12-23).
 
+### F2 and M2C overstressed when the pin falls with the rail held
+When the pin falls from the on state at the rate of a 10 us fall to -5 V while the rail is held at 3.3 V, MR2 pulls g2 up to the rail once P1 blocks, but T2 follows g1 down. At tt (reverse_fall_held, schematic, 2026-12-23) F2 held 4.02 V from gate to source at 63.7 us, with the pin at 0.23 V, g2 at 3.29 V and T2 at -0.74 V; the run with the project's options and one with trap at trtol=50 give the same figure. At the other corners M2C, the upper cascode of g2's pull-down, held 3.12 to 3.24 V (slow_cold, slow_hot, fast_hot), with D2C near the rail and K2 near 0 V.
+Cause: nothing limits T2 against g2, and K2 falls with the pin while D2C rises with g2.
+Not fixed: it stays in signoff/pending as reverse_fall_held_stress.
+
 ## Control path
 
 ### Devices outside the model range
@@ -158,6 +163,9 @@ With the switch left on while the pin fell from 3.0 V to 0 V in 10 us, the pull-
 Cause: the bias and the comparator run on VCTL down to a pin of about 1 V, so nothing released CON.
 Tried: an NMOS gated from the trip divider's tap in series with the ready sink. Its threshold spread from 1.45 to 2.2 V of pin over corners and lagged a 10 us fall, g1 still reached -1.15 V at tt, and with the ready node crossing a logic threshold slowly the crowbar current of the gates sagged VCTL by 0.2 V through its 100 kOhm feed, so CON chattered up to 16 times on the 1 ms ramp.
 Fix: a second instance of the comparator compares REFUV, 0.653 of VREF from 10 MOhm of rhigh, with the trip tap, so the switch is released below a pin of 2.5 V; SU shorts part of REFUV's divider while the pin is above that level, 100 mV of hysteresis. The comparator compares REFUV against TAP so that its output, UVLOW, is high below the level and also while VCTL is too low to run it (taken the other way round, it read ready at VCTL 1 V at slow_cold). The ready node feeds a current-starved Schmitt trigger, and UVLOW acts on the ready node through a 0.3u/4u pull-up rather than on NR directly: its glitches of tens of ns, kickback as CON switches, then move the node by under 0.2 V. In powerdown g1 stays above -0.04 V and g2 above -0.23 V at every corner; g3 dips to -0.94 V at slow_cold for about 100 ns while the rail collapses, on the n+ junctions of F3 and RD3 (schematic, signoff sim, 2026-12-23). CON makes one transition on the 1 ms ramp at every corner.
+### Clamp well forward-biased under reverse supply
+At -5 V NW2, M2's own well, sat 0.30 V below VSS at tt: M1's leakage to VCTL beat its well junction, which then conducted. In a fall of the pin it crept across ngspice's 0.255 V stopping point.
+Fix: 5 MOhm of rhigh from NW2 to VSS. NW2 now sits 0.04 to 0.17 V below VSS at -5 V over the corners (reverse, schematic, 2026-12-23); in operation the bleeder takes 0.3 uA past M2 and M3, and function, trip, powerup_fast and stress_sweep give the same figures as before.
 
 ## Benches
 
@@ -165,12 +173,24 @@ Fix: a second instance of the comparator compares REFUV, 0.653 of VREF from 10 M
 The first benches ran the pin at 3.3 V at every corner, so a corner's supply (3.0 V at the slow corners, 3.6 V at fast_hot) never reached the circuit, and signoff refused the rows.
 Fix: every bench that powers the switch from its supply now takes the corner's vdd: the power-up ramps end at vdd, the step and the sweep start from it, and the trip and trim ramps start from it. Power-up times count from the source reaching 3.0 V, since the pin lags the source by 10 mV at 10 mA and at a 3.0 V corner never reaches 3.0 V itself. The reverse and back-feed benches hold fixed voltages at every corner by definition; their rows say so, and the locked reverse rows, which cannot carry that reason, stand in signoff/pending.
 
+### Reverse bench singular below 0 V
+With the global shunt gone, the DC walk of the pin from 0 to -5 V stopped at the first step below 0 V at tt, slow_cold and fast_hot (rail held at 3.3 V), after gmin stepping, source stepping and the transient operating point failed; an operating point taken at -5 V from scratch also failed at tt and slow_cold.
+Cause: once VCTL falls below VSS every device of the control path is off, so the nodes of the gate driver, comparator, divider straps and bias see only leakage, 1e-20 A or less at slow_cold. The DC matrix is singular there in double precision: dynamic gmin stepping converged down to 1 pS on every node and failed at the last step without it, a 1 pS shunt let the walk through and 0.1 pS did not, and a 1 pS probe on the control nodes or the pass stack's pull-down nodes alone was not enough. xdut.xbias.tap1 and xdut.xstack.kd, which the singular-matrix warnings name, lie on rppd and rhigh strings and have a DC path; the warnings come from the divergence. Leaks in the control blocks would need resistors of a teraohm, far beyond the kit's.
+Fix: the reverse bench starts from an operating point at -5 V that holds the control path's nodes at 0 V, the charge they had unpowered, solves every node of the pass stack, and then lets the held nodes go for 20 us. Where a DC walk converges (slow_hot, fast_hot, and tt with the rail at 0 V) the currents agree to four digits and vmax to 0.1 mV at slow_hot. Holding the pull-down stacks' nodes as well gave 2.95 V on BD1 at the first instant, an artefact of D1C held at 0 V; they are left free. All four corners run (reverse, schematic, 2026-12-23): 0.129 to 0.306 mA with the rail at 0 V, 0.159 to 0.381 mA with it at 3.3 V, vmax 2.836 to 2.854 V.
+
 ## Simulation
 
 ### ngspice 45 and the kit's well diode
 Any transient that forward-biases a well by more than 0.255 V stops with "timestep too small" at that well.
-Cause: ngspice 45's level 1 diode integrates sidewall charge above fcs times php with the bottom junction's F1 instead of the sidewall's, so a card with sidewall capacitance and no bottom capacitance has a charge step there. The kit's ddnwpsub contains one such card (doutcapcorner_mod). Under reverse supply the wells sit about 0.5 V below VSS.
-Fix: the reverse rows start from an operating point at -5 V and hold it, so no well crosses that point during the run. Ramps of the pin below VSS cannot run and are listed in signoff/pending.
+Cause: ngspice 45's level 1 diode integrates sidewall charge above fcs times php with the bottom junction's F1 instead of the sidewall's, so a card with sidewall capacitance and no bottom capacitance has a charge step there, about 1.7 fC for the kit's doutcapcorner. The truncation-error test rejects every step across it, however short, so the step shrinks until the run stops. Under reverse supply the wells W1 and W2, VCTL and NW2 all cross it.
+Tried on the 0 to -5 V plug in 10 us at tt (schematic, 2026-12-23):
+1. The project's options (gear 2, trtol=1): stops at 1.99 us, VCTL at -0.255 V, pin at -0.50 V.
+2. method=trap maxord=2: stops at 2.005 us, W1 at -0.255 V.
+3. gear 2 with trtol=50: stops at 2.005 us, W1 at -0.255 V.
+4. A 100 us ramp, project options: stops at 6.8 us, VCTL at -0.255 V, pin at -0.29 V; the rate does not matter.
+5. trap with trtol=50: passes VCTL, W1 and W2, then stops at 10.98 us with NW2 creeping to -0.255 V. With NW2's bleeder (Control path) the plug ran through at tt and slow_cold (vmax 2.50 and 2.45 V, 0.185 and 0.129 mA at the end), but stopped at W2 at 2.2 us at slow_hot and fast_hot, and the fall from the on state stopped at W2 or NW2 at tt, slow_hot and fast_hot. A 5 ns step cap instead of 10 ns turned a pass at tt into a stop.
+6. Recovery from -5 V to the supply, trap with trtol=50: the fall passed, then the rise crawled from 43 us (pin at -2.5 V, W1 at -0.30 V rising) and had not ended after 30 minutes; with xmu=0.2, or gear 2 at trtol=50, the fall already stopped at W1.
+Not fixed: no pin ramp below 0 V runs at every corner. The reverse rows start from an operating point at -5 V (Benches), the stand-in rows take the fall from the on state as far as 0 V, and powerup_fast stands in for the recovery. The ramps stay in signoff/pending as reverse_ramp.
 
 ### Minimum-size antenna diodes crawl
 The kit's 0.78 um dantenna on a string tap made the whole circuit take picosecond steps near 0.1 V of pin voltage.
