@@ -32,6 +32,10 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 .ic v(xdut.xbias.mirror)=0 v(xdut.xbias.startup)=0 v(xdut.xclamp.n2)=0
 .ic v(xdut.con)=0 v(xdut.boost)=0 v(xdut.puon)=0 v(xdut.dison)=0
 .ic v(xdut.cmp)=0 v(xdut.vbn)=0 v(xdut.vbp)=0 v(flag)=0 v(trim0)=0 v(trim1)=0
+.ic v(xdut.xdriver.na)=0 v(xdut.xdriver.nab)=0 v(xdut.xdriver.sx)=0 v(xdut.xdriver.sy)=0
+.ic v(xdut.xdriver.rsm)=0 v(xdut.uvok)=0 v(xdut.uvlow)=0
+.ic v(xdut.xuvcomp.first)=0 v(xdut.xuvcomp.mirror)=0
+.ic v(xdut.xuvcomp.second)=0 v(xdut.xuvcomp.tail)=0
 
 .control
 set num_threads=1

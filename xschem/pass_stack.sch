@@ -594,3 +594,16 @@ C {lab_pin.sym} 1780 2410 2 0 {name=l346c lab=HD2A}
 C {lab_pin.sym} 1740 2440 0 0 {name=l346d lab=HD2}
 C {lab_pin.sym} 1780 2470 2 0 {name=l346e lab=HD2}
 C {lab_pin.sym} 1780 2440 2 0 {name=l346f lab=W1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 600 0 0 {name=KE l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 570 2 0 {name=lKEd lab=D2C}
+C {lab_pin.sym} 2580 600 0 0 {name=lKEg lab=D2C}
+C {lab_pin.sym} 2620 630 2 0 {name=lKEs lab=KE}
+C {lab_pin.sym} 2620 600 2 0 {name=lKEb lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 720 0 0 {name=KF l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 690 2 0 {name=lKFd lab=KE}
+C {lab_pin.sym} 2580 720 0 0 {name=lKFg lab=KE}
+C {lab_pin.sym} 2620 750 2 0 {name=lKFs lab=K2}
+C {lab_pin.sym} 2620 720 2 0 {name=lKFb lab=VSS}
+T {KE, KF lift K2 when D2C is two thresholds above it: with the rail held at 3.3 V and the pin
+falling to 0, MR2 takes G2 to the rail while K2 follows the pin down, and M2C saw 3.24 V from
+gate to drain; off in operation, where D2C is at most 0.2 V above K2} 2680 560 0 0 0.2 0.2 {}
