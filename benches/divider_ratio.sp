@@ -54,7 +54,7 @@ set num_threads=1
 
 * run mid code: comparator output low until 20 us, high after 21 us
 echo running mid code
-tran 20n 30u 0 50n uic
+tran 20n 30u 0 10n uic
 let ratio = v(tap)/v(vpin)
 meas tran vref_v avg v(vref) from=18u to=20u
 meas tran r_mid avg ratio from=18u to=20u
@@ -70,7 +70,7 @@ destroy all
 
 echo running TRIM0 tied low
 alter rstrap0 1
-tran 20n 20u 0 50n uic
+tran 20n 20u 0 10n uic
 let ratio = v(tap)/v(vpin)
 meas tran r_trim0 avg ratio from=18u to=20u
 set r_trim0 = "$&r_trim0"
@@ -79,7 +79,7 @@ destroy all
 echo running TRIM1 tied low
 alter rstrap0 1e12
 alter rstrap1 1
-tran 20n 20u 0 50n uic
+tran 20n 20u 0 10n uic
 let ratio = v(tap)/v(vpin)
 meas tran r_trim1 avg ratio from=18u to=20u
 set r_trim1 = "$&r_trim1"
@@ -87,7 +87,7 @@ destroy all
 
 echo running both straps tied low
 alter rstrap0 1
-tran 20n 20u 0 50n uic
+tran 20n 20u 0 10n uic
 let ratio = v(tap)/v(vpin)
 meas tran r_both avg ratio from=18u to=20u
 

@@ -20,10 +20,10 @@ Bench `stack_drop` (benches/stack_drop.sp): pass_stack alone, CON, BOOST, PUON a
 | Crossing | drop_mv | vsd_p1_mv | vsd_p2_mv | vsd_p3_mv | Result |
 |---|---|---|---|---|---|
 | budget | at most 200 mV (the stack_drop row) | none | none | none | |
-| slow_cold | 66.623 | 23.401 | 21.701 | 21.52 | pass |
-| fast_hot_3v0 | 92.154 | 30.116 | 31.106 | 30.932 | pass |
-| ss_bcs | 78.33 | 27.511 | 26.087 | 24.731 | pass |
-| ff_wcs | 77.543 | 24.349 | 26.659 | 26.535 | pass |
+| slow_cold | 66.173 | 22.95 | 21.702 | 21.521 | pass |
+| fast_hot_3v0 | 92.145 | 30.104 | 31.107 | 30.934 | pass |
+| ss_bcs | 77.657 | 26.843 | 26.08 | 24.733 | pass |
+| ff_wcs | 77.581 | 24.379 | 26.663 | 26.538 | pass |
 
 ## gate_driver
 
@@ -32,10 +32,10 @@ Bench `driver_delay` (benches/driver_delay.sp): gate_driver fed by the comparato
 | Crossing | con_off_ns | flag_on_ns | con_on_ns | flag_off_ns | boost_us | Result |
 |---|---|---|---|---|---|---|
 | budget | at most 400 ns, the whole trip-to-cut budget | none | none | none | none | |
-| slow_cold | 0.99 | 298.05 | 1.21 | 112.43 | 6.8076 | pass |
-| fast_hot_3v0 | 1.74 | 405.23 | 1.89 | 189.93 | 2.546 | pass |
-| ss_bcs | 1.23 | 296.26 | 1.45 | 128.65 | 3.6677 | pass |
-| ff_wcs | 1.13 | 349.27 | 1.38 | 146.41 | 5.4975 | pass |
+| slow_cold | 1.24 | 364.23 | 1.41 | 128.74 | 6.3863 | pass |
+| fast_hot_3v0 | 1.86 | 437.8 | 1.97 | 205.64 | 2.4641 | pass |
+| ss_bcs | 1.36 | 330.06 | 1.52 | 140.9 | 3.5287 | pass |
+| ff_wcs | 1.23 | 373.19 | 1.48 | 156.32 | 5.3724 | pass |
 
 ## ctl_clamp
 
@@ -44,10 +44,10 @@ Bench `clamp_vctl` (benches/clamp_vctl.sp): ctl_clamp with the whole control pat
 | Crossing | vctl_vdd_v | vctl_3v0_v | vctl_8v0_v | Result |
 |---|---|---|---|---|
 | budget | 1.8 to 2.8 V | 1.8 to 2.8 V | 1.8 to 2.8 V | |
-| slow_cold | 2.1545 | 2.1545 | 2.7383 | pass |
-| fast_hot_3v0 | 1.7195 (fail) | 1.7195 (fail) | 2.4855 | fail |
-| ss_bcs | 2.1319 | 2.1319 | 2.8785 (fail) | fail |
-| ff_wcs | 1.8941 | 1.7842 (fail) | 2.3211 | fail |
+| slow_cold | 1.9614 | 1.9614 | 2.713 | pass |
+| fast_hot_3v0 | 1.6389 (fail) | 1.6389 (fail) | 2.4538 | fail |
+| ss_bcs | 2.0116 | 2.0116 | 2.849 (fail) | fail |
+| ff_wcs | 1.8323 | 1.6951 (fail) | 2.2961 | fail |
 
 ## bias
 
@@ -56,10 +56,10 @@ Bench `bias_unit` (benches/bias_unit.sp): bias on ctl_clamp, with the control pa
 | Crossing | unit_ua | start_us | vbn_v | vctl_v | Result |
 |---|---|---|---|---|---|
 | budget | 1 uA +-50% | at most 2 us after VCTL reaches 1.9 V | none | none | |
-| slow_cold | 0.61436 | 0 | 0.82468 | 2.1189 | pass |
-| fast_hot_3v0 | 1.1186 | 0 | 0.68741 | 1.701 | pass |
-| ss_bcs | 0.95257 | 0 | 0.82962 | 2.1058 | pass |
-| ff_wcs | 0.67346 | 0 | 0.69161 | 1.8802 | pass |
+| slow_cold | 0.60335 | 0 | 0.8237 | 1.8918 | pass |
+| fast_hot_3v0 | 1.1128 | 0 | 0.68693 | 1.6179 | pass |
+| ss_bcs | 0.9448 | 0 | 0.82903 | 1.9755 | pass |
+| ff_wcs | 0.67051 | 0 | 0.69135 | 1.8157 | pass |
 
 ## divider
 
@@ -68,10 +68,10 @@ Bench `divider_ratio` (benches/divider_ratio.sp): divider with the comparator on
 | Crossing | ratio_mid | ratio_hyst | ratio_trim0 | ratio_trim1 | ratio_both | trip_mid_v | hyst_mv | shift_trim0_mv | shift_trim1_mv | shift_both_mv | cmp_ok | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | budget | none | none | none | none | none | 3.72 to 3.92 V (trip_rise) | 50 to 100 mV (hysteresis) | 20 to 60 mV (trim0_shift) | -100 to -60 mV (trim1_shift) | -60 to -20 mV (trim_both_shift) | 1: the comparator output was low, then high | |
-| slow_cold | 0.31391 | 0.31998 | 0.31089 | 0.32044 | 0.31749 | 3.8227 | 72.47 | 37.147 | -77.936 | -43.078 | 1 | pass |
-| fast_hot_3v0 | 0.31449 | 0.32026 | 0.31172 | 0.32073 | 0.31802 | 3.8157 | 68.735 | 33.92 | -74.296 | -42.414 | 1 | pass |
-| ss_bcs | 0.31418 | 0.32013 | 0.31126 | 0.3206 | 0.31773 | 3.8194 | 70.977 | 35.917 | -76.46 | -42.703 | 1 | pass |
-| ff_wcs | 0.31402 | 0.32002 | 0.31105 | 0.32049 | 0.31758 | 3.8214 | 71.659 | 36.526 | -77.112 | -42.796 | 1 | pass |
+| slow_cold | 0.31396 | 0.31999 | 0.31099 | 0.32047 | 0.31757 | 3.8197 | 71.992 | 36.541 | -77.629 | -43.364 | 1 | pass |
+| fast_hot_3v0 | 0.31455 | 0.32028 | 0.3118 | 0.32077 | 0.31808 | 3.8093 | 68.244 | 33.523 | -73.842 | -42.345 | 1 | pass |
+| ss_bcs | 0.31423 | 0.32015 | 0.31132 | 0.32062 | 0.31779 | 3.8143 | 70.568 | 35.555 | -76.126 | -42.728 | 1 | pass |
+| ff_wcs | 0.31404 | 0.32003 | 0.31108 | 0.3205 | 0.3176 | 3.8184 | 71.457 | 36.358 | -76.929 | -42.779 | 1 | pass |
 
 ## comparator
 
@@ -80,16 +80,16 @@ Bench `comparator_delay` (benches/comparator_delay.sp): comparator fed by the di
 | Crossing | offset_rise_mv | offset_fall_mv | hyst_in_mv | delay_ns | Result |
 |---|---|---|---|---|---|
 | budget | within 10 mV | within 10 mV | none | at most 150 ns | |
-| slow_cold | 0.93793 | -1.2042 | 23.307 | 44.96 | pass |
-| fast_hot_3v0 | 0.59386 | -0.83779 | 22.255 | 30.07 | pass |
-| ss_bcs | 0.68226 | -1.0567 | 22.871 | 35.78 | pass |
-| ff_wcs | 0.91374 | -0.98999 | 22.989 | 38.06 | pass |
+| slow_cold | 0.88376 | -1.3407 | 23.311 | 46.25 | pass |
+| fast_hot_3v0 | 0.50934 | -0.94424 | 22.159 | 29.46 | pass |
+| ss_bcs | 0.62777 | -1.1869 | 22.808 | 36.42 | pass |
+| ff_wcs | 0.86147 | -1.1026 | 22.956 | 37.44 | pass |
 
 ## Failures and stopped runs
 
 Each line is one figure outside its budget, or one run that stopped or printed nothing, from the schematic on 2026-12-23.
 
-- ctl_clamp at fast_hot_3v0: vctl_vdd_v = 1.7195, budget 1.8 to 2.8 V
-- ctl_clamp at fast_hot_3v0: vctl_3v0_v = 1.7195, budget 1.8 to 2.8 V
-- ctl_clamp at ss_bcs: vctl_8v0_v = 2.8785, budget 1.8 to 2.8 V
-- ctl_clamp at ff_wcs: vctl_3v0_v = 1.7842, budget 1.8 to 2.8 V
+- ctl_clamp at fast_hot_3v0: vctl_vdd_v = 1.6389, budget 1.8 to 2.8 V
+- ctl_clamp at fast_hot_3v0: vctl_3v0_v = 1.6389, budget 1.8 to 2.8 V
+- ctl_clamp at ss_bcs: vctl_8v0_v = 2.849, budget 1.8 to 2.8 V
+- ctl_clamp at ff_wcs: vctl_3v0_v = 1.6951, budget 1.8 to 2.8 V

@@ -201,4 +201,4 @@ Fix: diode-connected sg13_hv NMOS between adjacent taps clamp the cascode taps u
 With gear order 2 or trap, and no global shunt, ngspice 45 stopped with "timestep too small" at fast logic edges: CON falling at 4.73 us and rising at 6.0 us of the 10 us power-up in function at tt, the comparator and CON at the trip (63.28 us), the end of the boost one-shot, and the undervoltage comparator's edge on the 1 ms ramp. The well diodes named in "trouble with" are not the cause: with them removed the stall stays at the same edge and names the node vpin.
 Cause: `set ngdebug` shows the solution turning to NaN inside the Newton iteration. A step of 10 to 200 ns lands on an edge that takes a nanosecond, the iteration diverges, and a kit model evaluated at the wild iterate overflows: alone, ddnwpsub returns 6e13 A at 300 V of reverse bias and 2.8e89 A at 1 kV, and PSP returns NaN near 1e5 V of junction forward bias, while rhigh, rppd and PSP otherwise stay finite up to 3 kV. Every shorter retry then starts from the NaN, so the step falls to 2.5e-20 s. Slowing one edge (a weak CON inverter, a 100 ns comparator edge in a scratch deck) only moved the stall to the next edge, and a 20 ns maximum step took the 1 ms ramp through at nine times the run time (106 s instead of 12 s).
 Earlier fix, wrong: backward Euler and 1 nS from every node to VSS. The shunt moved floating wells by tenths of a volt and hid up to 0.4 V of device stress.
-Fix: step control that follows each edge as it approaches: trtol=1 in place of ngspice's 7, with gear order 2 and reltol 1e-4, in the configuration's options for every bench. This tightens the truncation-error control; no tolerance is loosened. One stall remained with it, on the 1 ms ramp at slow_cold where the ready detector chattered, and went with the chatter (see "Gates driven below VSS in a power-down").
+Fix: step control that follows each edge as it approaches: trtol=1 in place of ngspice's 7, with gear order 2 and reltol 1e-4, in the configuration's options for every bench. This tightens the truncation-error control; no tolerance is loosened. One stall remained with it, on the 1 ms ramp at slow_cold where the ready detector chattered, and went with the chatter (see "Gates driven below VSS in a power-down"). divider_ratio, a block bench that steps VREF by 0.6 V in 1 us, still stopped at that comparator edge at slow_cold and at the ss_bcs crossing; its own tran lines now take at most 10 ns steps, which it can afford in 20 s.
