@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second set of cases was worked through it afterwards. Each fault below names the failing case, its severity, the fix now in the circuit (or why there is none), and the bench that shows it. Figures are from the schematic, from the runs of ``signoff sim signoff/milldam_guard.toml BENCH --corner C`` made on 2026-12-22 that the README's table lists, at tt in the bench named unless a corner is given.
+The plan was reviewed before design work, and a second set of cases was worked through it afterwards. Each fault below names the failing case, its severity, the fix now in the circuit (or why there is none), and the bench that shows it. Figures in the first two tables are from the schematic, from ``signoff run`` in ``.ci/run`` on commit b9a54d8 (2026-12-23), the run the README's table lists, worst over the four corners unless a corner is given.
 
 Faults found in the plan
 ------------------------
@@ -16,20 +16,20 @@ Faults found in the plan
      - Bench and figure seen
    * - After a trip nothing turns P2 and P3 off, so N1 and N2 follow the collapsing rail and P1 takes the whole pin (7.56 V in a scratch run without holds).
      - Destroys P1
-     - Hold string from g1 (taps at 0.77 and 0.40 of g1, compensated by cmim), an NMOS follower on each tap holding g2 and g3, fed from g1 and g2 through PMOS blocking diodes.
-     - ``step``: ``vmax_v`` 2.68 V at tt and 2.77 V at worst (slow_hot), ``rail_peak_v`` 3.79 V at tt; ``share_error_pct`` 15.2% at tt and 12.1 to 21.4% over the corners. The plan's pass mark is 10%, so the share part of this fix does not hold: N1 stops low after the collapse and the weak forward selectors lift g2 to N1 only slowly (doc/failures.md, and step_share in signoff/pending). No device voltage row is missed.
+     - Hold string from g1 (taps at 0.80 and 0.40 of g1, compensated by cmim), an NMOS follower on each tap holding g2 and g3, fed from g1 and g2 through PMOS blocking diodes.
+     - ``step``: ``vmax_v`` 2.73 V (fast_hot), ``rail_peak_v`` 3.84 V (slow_cold); ``share_error_pct`` 6.6% (slow_hot), within the plan's 10% mark at every corner since G2's hold tap moved to 0.80 of g1.
    * - At the release the gate selectors hold the switch open against a weak pull-down.
      - Switch latches open
      - Forward half of each gate selector weak (0.3u/10u), reverse half strong (4u/1u); a ten-unit boost for about 5 us after CON rises, on top of a four-unit hold.
-     - ``function`` ok at every corner; ``release``: ``rail_ok_us`` 2.6 us at tt, 3.0 us at slow_cold; ``powerup_fast`` and ``powerup_slow``: 0 us at every corner.
+     - ``function`` ok at every corner; ``release``: ``rail_ok_us`` 2.94 us (slow_cold); ``powerup_fast`` and ``powerup_slow``: 0 us at every corner.
    * - Junction current at -5 V lifts N1 and pushes P1 past the limit.
      - Fails the reverse rows
      - PMOS blocking diodes on every pull-down that can go below VSS, so no n+ junction feeds a gate; 1 MOhm of rppd on each well; share ladder of 17 kOhm segments; a ddnwpsub diode on every well in the top level.
-     - ``reverse``: ``n1_above_pin_rail33_v`` 2.81 V (thirds would be 2.77 V), ``vmax_v`` 2.86 V at tt.
+     - ``reverse``: ``vmax_v`` 2.85 V (slow_hot), pin current 0.38 mA (fast_hot).
    * - Under reverse the pull-up of g1 turns P1 on, and rail-side devices biased from VCTL see VCTL fall below VSS.
      - Fails the reverse rows
      - The pull-up's gate has its own selector on the higher of VPIN and g1; the g3 pull-down cascode and the rail discharge are biased from the midpoint of VCTL and the rail; reverse pull-ups of g3 (MR, gated from a tap between the rail and N1) and of g2 (MR2, gated from a tap between N2 and VPIN).
-     - ``reverse``: worst device 2.93 V at slow_cold; ``backfeed``: 2.42 V or less at every corner.
+     - ``reverse``: worst device 2.85 V (slow_hot); ``backfeed``: 2.33 V (slow_cold).
    * - Power-up leaves little margin at slow_cold.
      - Margin
      - Bias start-up within 2 us of VCTL reaching 1.9 V; CON released by a ready detector as soon as the bias runs; the boost.
@@ -37,7 +37,7 @@ Faults found in the plan
    * - At 3.5 mm the stack misses the 120 mV stretch.
      - Stretch row
      - 4.48 mm per device in four units.
-     - ``drop``: 81 mV at tt, 105 mV at slow_hot, both at 3.0 V and 10 mA.
+     - ``drop``: 100.8 mV at slow_hot, at 3.0 V and 10 mA.
    * - Extracted fingers could push CI past its time.
      - CI time
      - Not yet met: the layout is not drawn. The rule stands for the layout: one instance per unit.
@@ -57,11 +57,11 @@ Cases from the second review
    * - The last device to close at the release takes the whole pin.
      - Fixed
      - The holds keep g2 and g3 at fractions of g1 while g1 comes down, so the three devices close together instead of one by one.
-     - ``release`` (5 V down to 3.7 V, then to the supply): ``vmax_v`` 2.45 V at tt and 2.56 V at slow_cold.
+     - ``release`` (5 V down to 3.7 V, then to the supply): ``vmax_v`` 2.84 V (slow_cold).
    * - Nothing opens the switch when the pin falls below a rail that is held up.
      - Still open
-     - MR and MR2 turn P3 and P2 off whenever the stack blocks a reverse voltage, but they are weak (several uA) and g1 has only its selector, so a pin falling from the on state below a held rail, with the switch carrying current backwards, is not shown to open in time. Negative pin ramps also cannot be simulated in ngspice 45 (see doc/failures.md).
-     - Listed in signoff/pending.
+     - The undervoltage release now opens P1 through its pull-up below a pin of 2.5 V, and MR2 turns P2 off; but MR, a few uA, lifts g3 only over microseconds, so P3 stays on while the pin falls below the held rail and the pin-referenced clamps see N1's level. KE and KF keep g2's pull-down cascode within limits; a clamp device still exceeds 3.0 V. Negative pin ramps cannot be simulated in ngspice 45, so the fall is benched only as far as 0 V (doc/failures.md).
+     - ``reverse_fall_held`` (stand-in): 3.07 V on CPA at slow_cold, 2.87 V at tt; listed in signoff/pending.
    * - Power-up and function pass with the switch open because they state no load.
      - Fixed
      - Every power-up, function, trip and release bench loads the rail with 10 mA at 3.3 V and 100 pF, and ``function`` requires the rail within 200 mV of the pin after the release.
@@ -69,7 +69,7 @@ Cases from the second review
    * - P1's pull-down resistor cannot both pass the boost and protect reverse sharing.
      - Fixed differently
      - A PMOS blocking diode replaces the resistor, so the boost is not limited and no junction current reaches g1.
-     - ``reverse``: worst device 2.86 V at tt and 2.93 V at slow_cold, on that blocking diode.
+     - ``reverse``: worst device 2.85 V (slow_hot).
    * - The gate holds see up to 5 V under reverse with the rail at 3.3 V.
      - Fixed
      - The hold string hangs from g1, not VPIN, so under reverse its taps follow N1; a two-diode clamp keeps T3 within about 2 V of g3; the holds are fed through blocking diodes.
@@ -77,7 +77,7 @@ Cases from the second review
    * - No bench ever ties a trim strap.
      - Fixed
      - ``trim`` runs every strap code and judges the shift from mid code.
-     - ``trim``: +36.5, -77.1 and -42.8 mV at tt; within the rows at every corner.
+     - ``trim``: +34.4 to +37.4, -78.1 to -74.8 and -43.0 to -42.5 mV over the corners.
 
 Review of the first landed circuit
 ----------------------------------
@@ -99,11 +99,11 @@ The landed schematic was read as netlists and waveforms, and its benches were re
    * - Backward Euler everywhere, for a stall blamed on the comparator: with gear order 2, function at tt stopped at the gate driver's reset edge.
      - Every transient figure
      - The stall is a Newton divergence across a nanosecond logic edge that turns the solution to NaN in a kit model, after which ngspice cannot recover (doc/failures.md). Every bench now runs gear order 2 with trtol=1, a tighter step control, and no bench keeps order 1.
-     - Every bench completes at every corner, but reverse at three corners (see signoff/pending).
+     - Every bench completes at every corner in the CI run; ``divider_ratio``, a block bench outside CI, takes 10 ns steps through its VREF step.
    * - Reverse ramps and supply sequences were not simulated.
      - Specification's -5 V ramps unshown
-     - See the reverse-ramp rows and signoff/pending.
-     - ``reverse_ramp`` rows.
+     - The -5 V state is reached from an operating point that holds the unpowered control path at 0 V. Ramps below 0 V stop wherever a well crosses 0.255 V of forward bias on the kit's ddnwpsub, whatever the method (eight recorded attempts, doc/failures.md); reverse_fall and reverse_fall_held stand in for them as far as 0 V.
+     - ``reverse`` at every corner: 2.85 V, 0.38 mA at worst; ``reverse_fall``: 2.38 V; ``reverse_fall_held``: 3.07 V, open; ``reverse_ramp`` in signoff/pending.
    * - W2 and W3 had no rest, so an ordinary power-down stopped the simulation with wells below VSS.
      - Power-down unbenched
      - Rests on W2 and W3. The switch is released below a pin of 2.5 V by a second comparator, so the pull-downs do not drive the gates below VSS; a Schmitt ready detector keeps CON from chattering.
@@ -131,7 +131,7 @@ The landed schematic was read as netlists and waveforms, and its benches were re
    * - Mismatch was run only on the trip and hysteresis.
      - Sharing under mismatch unshown
      - Project rows with 10 samples on the worst device voltage of step, release and hot plug at the corner where each is worst.
-     - ``step`` at fast_hot: 2.71 to 2.79 V; ``release`` at slow_cold: 2.82 to 2.86 V; ``hotplug`` at fast_hot: 2.79 to 2.85 V.
+     - ``step`` at fast_hot: 2.70 to 2.76 V; ``release`` at slow_cold: 2.80 to 2.86 V; ``hotplug`` at fast_hot: 2.79 to 2.82 V; ``reverse`` at slow_hot: 2.80 to 2.96 V (CI run).
    * - The blocks were never run at the crossings of the specification's ranges.
      - Corners not closed
      - ``make crossings`` runs each block's own bench at slow and cold, fast and hot at 3.0 V, and slow transistors with bcs passives and fast transistors with wcs passives, and writes doc/crossings.md.

@@ -2,7 +2,7 @@
 
 milldam-guard is a supply protection switch for a power-management chip on IHP SG13G2. It passes an external supply of 3.0 to 3.6 V on the pin VPIN to an internal rail VRAIL at 10 mA with little drop, blocks +8 V and -5 V on the pin, and raises FLAG while it blocks an overvoltage. It uses only sg13_hv MOS, the kit's rhigh and rppd resistors, cap_cmim and the kit's diodes.
 
-Three sg13_hv PMOS pass devices in series share the blocked voltage. A rhigh share ladder holds their midpoints N1 and N2 at thirds when the stack is off, each device's gate and n-well follow the higher of its two terminals through cross-coupled PMOS selectors, and every junction path to the substrate is limited by series rppd or blocked by a PMOS diode under reverse supply. When the switch is on, stacked NMOS pull-downs lower the gates, but never below a clamp referenced to the device's upper terminal, so no gate sees more than the sg13_hv limit. A hold string hung from P1's gate keeps the gates of P2 and P3 at fractions of the pin while the rail collapses after a trip, so the three devices share the pin at every instant.
+Three sg13_hv PMOS pass devices in series share the blocked voltage. A rhigh share ladder holds their midpoints N1 and N2 at thirds when the stack is off, each device's gate and n-well follow the higher of its two terminals through cross-coupled PMOS selectors, and every junction path to the substrate is limited by series rppd or blocked by a PMOS diode under reverse supply. When the switch is on, stacked NMOS pull-downs lower the gates, but never below a clamp referenced to the device's upper terminal, so no gate sees more than the sg13_hv limit. A hold string hung from P1's gate keeps the gates of P2 and P3 at fractions of the pin while the rail collapses after a trip, so the three devices share the pin at every instant. A second comparator releases the switch below a pin of 2.5 V, so that in a power-down the pull-downs never drive the gates below VSS, and the switch closes again only once the bias runs and the pin is back above that level.
 
 ```
  VPIN ──┬── P1 ── N1 ── P2 ── N2 ── P3 ──┬── VRAIL
@@ -23,7 +23,7 @@ Three sg13_hv PMOS pass devices in series share the blocked voltage. A rhigh sha
 | VPIN | supply in | external pin: 3.0 to 3.6 V in operation, survives -5 V to +8 V |
 | VRAIL | supply out | internal rail: VPIN less the drop when on, near 0 V when blocking an overvoltage |
 | VSS | ground | ground and substrate |
-| VREF | analog in | 1.20 V trip reference; it must lead the pin at power-up (at least 0.6 times VPIN until 1.2 V) |
+| VREF | analog in | 1.20 V reference for the overvoltage trip and the 2.5 V undervoltage release; it must lead the pin at power-up (at least 0.6 times VPIN until 1.2 V) |
 | TRIM0, TRIM1 | static in | trip straps, pulled up to VCTL inside; both open is the mid code |
 | FLAG | out | 0 to VCTL: high while the switch blocks an overvoltage |
 
@@ -31,43 +31,49 @@ Tying TRIM0 to VSS raises the trip by one step of about 40 mV, tying TRIM1 lower
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists of the six leaf blocks under the hand-written top level), from runs of `signoff sim signoff/milldam_guard.toml BENCH --corner C` made on 2026-12-22, one for each bench at each of the four corners (tt, slow_hot, slow_cold, fast_hot; trip with its 10 mismatch samples at each). "Worst" is the worst value over the corners the row names; nothing here is from an extracted layout, since none is drawn yet. CI's `signoff run` judges the same rows again.
+Every figure below is from the schematic (xschem netlists of the six leaf blocks under the hand-written top level), from `signoff run signoff/milldam_guard.toml` inside `.ci/run` on a clean clone of commit b9a54d8, 2026-12-23, at the four corners (tt, slow_hot, slow_cold, fast_hot), with 10 mismatch samples where a row names them. "Worst" is the worst value over the corners the row covers. Nothing here is from an extracted layout, since none is drawn yet. That CI run took 575 s of wall time on 8 cores.
 
 | Row | Limit | Worst (schematic) | Where | Status |
 |---|---|---|---|---|
-| function_typical: pass, block and flag 5 V, pass again | 1 | 1 | tt | met |
-| function | 1 | 1 at every corner | all | met |
-| drop at 3.0 V, 10 mA | at most 200 mV (stretch 120) | 105.4 mV | slow_hot | met, stretch met |
-| stress_sweep: 0 to 8 V | at most 3.0 V | 2.738 V | slow_cold | met |
-| stress_reverse: -5 V, rail at 0 V and 3.3 V | at most 3.0 V | 2.931 V | slow_cold | met in signoff sim; open in signoff run (tool:, see below) |
-| stress_step: supply to 8 V in 10 us | at most 3.0 V | 2.769 V | slow_hot | met |
+| function_typical, function | 1 | 1 at every corner | all | met |
+| drop at 3.0 V, 10 mA | at most 200 mV (stretch 120) | 100.8 mV | slow_hot | met, stretch met |
+| stress_sweep: 0 to 8 V | at most 3.0 V | 2.713 V | slow_cold | met |
+| stress_reverse: -5 V, rail at 0 V and 3.3 V | at most 3.0 V | 2.853 V | slow_hot | met |
+| stress_step: supply to 8 V in 10 us | at most 3.0 V | 2.731 V | fast_hot | met |
 | reverse_current_rail0 | at most 1.0 mA (stretch 0.3) | 0.306 mA | fast_hot | met; stretch missed at fast_hot only |
-| reverse_current_rail33 | at most 1.0 mA (stretch 0.3) | 0.382 mA | fast_hot | met; stretch missed at fast_hot only |
-| trip_rise | 3.72 to 3.92 V | 3.821 to 3.828 V | all | met |
-| trip_rise_mismatch, 10 samples | 3.72 to 3.92 V | 3.805 to 3.833 V | fast_hot, slow_cold | met |
-| hysteresis | 50 to 100 mV | 74.7 to 79.8 mV | all | met |
-| hysteresis_mismatch, 10 samples | 50 to 100 mV | 74.3 to 80.6 mV | all | met |
-| rail_peak in the step | at most 4.1 V | 3.825 V | slow_cold | met |
+| reverse_current_rail33 | at most 1.0 mA (stretch 0.3) | 0.381 mA | fast_hot | met; stretch missed at fast_hot only |
+| trip_rise | 3.72 to 3.92 V | 3.814 to 3.824 V | all | met |
+| trip_rise_mismatch, 10 samples | 3.72 to 3.92 V | 3.802 to 3.839 V | slow_cold | met |
+| hysteresis | 50 to 100 mV | 74.3 to 79.8 mV | all | met |
+| hysteresis_mismatch, 10 samples | 50 to 100 mV | 73.7 to 81.1 mV | slow_cold | met |
+| rail_peak in the step | at most 4.1 V | 3.840 V | slow_cold | met |
 | powerup_fast rail and FLAG | at most 20 us | 0 us, 0 us | all | met |
 | powerup_slow rail and FLAG | at most 20 us | 0 us, 0 us | all | met |
-| control_current | at most 40 uA at tt | 32.8 uA | tt | met (57.2 uA at fast_hot, which the row does not judge) |
+| control_current | at most 40 uA at tt | 32.7 uA | tt | met |
 | bias_startup | 1 | 1 | all | met |
 | model_trip, model_bench, model_reset | | not built | | open |
-| hotplug_stress (project) | at most 3.0 V | 2.919 V | slow_hot | met |
-| hotplug_rail_peak (project) | at most 4.1 V | 3.799 V | fast_hot | met |
-| step_noload_stress (project) | at most 3.0 V | 2.763 V | slow_hot | met |
-| step_noload_rail_peak (project) | at most 4.1 V | 3.914 V | slow_cold | met |
-| backfeed_current (project) | at most 1.0 mA | 0.107 mA | fast_hot | met |
-| backfeed_stress (project) | at most 3.0 V | 2.419 V | fast_hot | met |
-| release_stress (project) | at most 3.0 V | 2.561 V | slow_cold | met |
-| release_rail (project) | at most 20 us | 3.03 us | slow_cold | met |
-| trim0_shift (project) | 20 to 60 mV | 34.7 to 37.6 mV | all | met |
-| trim1_shift (project) | -100 to -60 mV | -78.1 to -75.1 mV | all | met |
-| trim_both_shift (project) | -60 to -20 mV | -42.9 to -42.6 mV | all | met |
-| reverse_fixed_stress, _rail0, _rail33 (project) | as the locked reverse rows | 2.931 V, 0.306 mA, 0.382 mA | slow_cold, fast_hot | met |
-| comparator_delay (project) | at most 150 ns | 44.96 ns (comparator_delay, 2026-12-23) | slow_cold | met |
+| hotplug_stress, hotplug_rail_peak (project) | at most 3.0 V, 4.1 V | 2.811 V, 3.783 V | fast_hot | met |
+| hotplug_con_toggles, powerup_slow_con_toggles (project) | at most 1 | 1 | all | met |
+| step_noload_stress, step_noload_rail_peak (project) | at most 3.0 V, 4.1 V | 2.713 V, 3.926 V | slow_cold | met |
+| step_share (project) | at most 10% | 6.6% | slow_hot | met |
+| backfeed_current, backfeed_stress (project) | at most 1.0 mA, 3.0 V | 0.107 mA, 2.326 V | fast_hot, slow_cold | met |
+| release_stress, release_rail (project) | at most 3.0 V, 20 us | 2.840 V, 2.94 us | slow_cold | met |
+| trim0_shift, trim1_shift, trim_both_shift (project) | 20 to 60, -100 to -60, -60 to -20 mV | 34.4 to 37.4, -78.1 to -74.8, -43.0 to -42.5 mV | all | met |
+| powerdown_completes, powerdown_stress (project) | 1, at most 3.0 V | 1, 2.373 V | slow_cold | met |
+| dip_completes, dip_stress, dip_rail, dip_flag (project) | 1, 3.0 V, 20 us, 20 us | 1, 2.531 V, 2.39 us, 0 us | tt, slow_cold | met |
+| comparator_delay (project) | at most 150 ns | 46.3 ns | slow_cold | met |
+| step, release, hotplug, reverse stress under mismatch, 10 samples (project) | at most 3.0 V | 2.758, 2.856, 2.825, 2.957 V | fast_hot, slow_cold, fast_hot, slow_hot | met |
+| reverse_fall_stress, reverse_fall_current (project, stand-in) | at most 3.0 V, 1.0 mA | 2.382 V, 0.08 uA | slow_cold | met |
+| reverse_fall_held_stress (project, stand-in) | at most 3.0 V | 3.065 V | slow_cold | missed, open |
+| reverse_fall_held_current (project, stand-in) | at most 1.0 mA | 0.106 mA | fast_hot | met |
 
-The locked reverse rows (stress_reverse, reverse_current_rail0, reverse_current_rail33) hold the pin at -5 V and the rail at fixed levels at every corner, so their deck has no supply that follows the corner's vdd. signoff then asks the row for a reason, which a locked row cannot take from the project, so `signoff run` cannot judge them; they stand in `signoff/pending` with a reason that starts with 'tool:', and the project rows reverse_fixed_* judge the same figures against the same limits. Everything else that is open is listed in `signoff/pending`, which CI prints.
+The pin ramps below 0 V that the specification names (0 to -5 V in 10 us, from the on state with the rail loaded or held at 3.3 V, and back) do not run in ngspice 45 (doc/failures.md). The rows reverse_fall and reverse_fall_held stand in for them: the same fall from the on state, stopped at 0 V. The reverse rows judge the -5 V state, and powerup_fast the recovery. The fall with the rail held at 3.3 V still puts 3.07 V on a clamp device at slow_cold. These items, and everything else that is open, are listed in `signoff/pending`, which CI prints.
+
+Outside CI, `make crossings` ran each block's own bench at the crossings of the specification's ranges on 2026-12-23 (doc/crossings.md). Every block meets its budget there except ctl_clamp, whose VCTL leaves 1.8 to 2.8 V at three crossings.
+
+## Stability and start-up
+
+The design holds no linear feedback amplifier. Both comparators run open loop, with hysteresis from a switched divider segment. The control supply clamp is a shunt diode stack fed through a resistor. The only loops are regenerative on purpose (the comparators' hysteresis, the Schmitt trigger of the ready detector, the pull-up's gate selector), so there is no phase margin to show. The beta multiplier is the one self-biased block: bias_startup shows it reaching its operating current from all nodes at 0 V on a 10 us and a 1 ms ramp at every corner, within 2 us of VCTL reaching 1.9 V.
 
 ## Using it
 
@@ -100,8 +106,9 @@ The crossing corners live in `crossings/milldam_guard.crossings.toml`, which inc
 | `scripts/vmax.tcl` | the largest \|Vgs\|, \|Vds\| and \|Vgd\| of every sg13_hv device over a run |
 | `scripts/crossings.tcl` | runs the block benches at the crossing corners and writes doc/crossings.md |
 | `signoff/` | the configuration, the locked limits and the list of open items |
+| `tests/` | the worst-device-voltage script's tests and cases, and `tests/faults/`, the planted faults that `signoff run` applies to a copy |
 | `doc/` | the design review, the design failures met and their fixes, the block benches at the crossing corners |
 
 ## Simulation settings
 
-Every bench runs with backward Euler (`method=gear maxord=1`), `reltol=1e-4` and 1 nS from every node to ground. With higher orders ngspice 45 stops with "timestep too small" where a slow analog node crosses a logic threshold. Reverse-supply rows start from an operating point at -5 V: ngspice 45 cannot integrate the kit's n-well diode (ddnwpsub) through 0.255 V of forward bias, so negative ramps of the pin cannot be simulated (doc/failures.md).
+Every bench runs with gear integration of order 2, `reltol=1e-4` and `trtol=1`, and no conductance from every node to ground. With ngspice's default `trtol` of 7 a step of tens of nanoseconds lands on a logic edge of a nanosecond, the Newton iteration diverges, a kit model returns NaN at the wild iterate, and no shorter step recovers; `trtol=1` is the tighter step control that follows each edge (doc/failures.md). The reverse rows start from an operating point at -5 V that holds the unpowered control path at 0 V, then run for 20 us: with VCTL below VSS every control node sees only leakage, and a DC solution is singular there. Pin ramps below 0 V cannot run in ngspice 45, which stops wherever a well crosses 0.255 V of forward bias on the kit's ddnwpsub.
