@@ -1,10 +1,4 @@
 # milldam-guard block benches at the crossing corners
-#
-# Runs each leaf block's own bench once at each crossing corner, two at a time,
-# reads the figures that signoff prints, and writes doc/crossings.md. Exits 1
-# when a run's output cannot be read; a run that stops is written in the file.
-#
-#   tclsh scripts/crossings.tcl        (make crossings)
 
 set config  crossings/milldam_guard.crossings.toml
 set outroot build/crossings
