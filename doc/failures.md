@@ -105,7 +105,7 @@ Fix: BD1 40u instead of 10u, which drops less at the boost current. release is 2
 ### Overstress when the pin falls with the rail held
 When the pin falls from the on state at the rate of a 10 us fall to -5 V while the rail is held at 3.3 V (reverse_fall_held, schematic, 2026-12-23), the stack opens under reverse current. Before the undervoltage release F2 held 4.02 V from gate to source at tt, with g2 pulled to the rail by MR2 while T2 followed g1 below VSS; with the release at 2.5 V that is gone, but M2C, the upper cascode of g2's pull-down, held 3.04 V at tt and 3.13 to 3.24 V at the other corners, with D2C near the rail and K2 near 0 V.
 Cause: after the release P3 stays on for several microseconds, because only MR (a few uA) lifts g3 toward the rail. N2 sits at the rail, MR2 takes g2 there too, and the pin-referenced taps and clamps have already fallen with the pin.
-Tried: MR 8u/1u instead of 2u/1u; M2C fell only from 3.24 to 3.17 V at fast_hot, so it was not kept. KE and KF, two diode-connected NMOS from D2C to K2, lift K2 when D2C is two thresholds above it; they are off in operation and leave the reverse rows as they were (2.853 V at slow_hot). M2C is then no longer the worst device.
+Tried: MR 8u/1u instead of 2u/1u; M2C fell only from 3.24 to 3.17 V at fast_hot, so it was not kept. KE and KF, two diode-connected NMOS from D2C to K2, lift K2 when D2C is two thresholds above it; they are off in operation and leave the reverse rows as they were (2.853 V at slow_hot). M2C is then no longer the worst device. CPR, the bleeder of the pull-up gate's clamp, at 1 MOhm instead of 2 MOhm moved CPA only from 3.065 to 3.052 V at slow_cold, and C1A, g1's clamp, stayed at 2.97 V at slow_hot; not kept.
 Not fixed: CPA, the clamp of the pull-up gate, holds 3.07 V at slow_cold and 2.97 V at slow_hot, and C1A and MPC 2.87 V at tt and fast_hot, because PG and C1 lag the falling pin while N1 is held up. Turning P3 off as fast as P1 is the next step. It stays in signoff/pending as reverse_fall_held_stress.
 
 ## Control path
