@@ -27,14 +27,14 @@ let completed = tend ge 79.9u
 echo "completed = $&completed"
 
 * report the lowest well and gate, which must stay within a diode of VSS
-let lowest = vecmin(v(xdut.w2))
+let low_w2 = vecmin(v(xdut.w2))
 let low_w1 = vecmin(v(xdut.w1))
 let low_w3 = vecmin(v(xdut.w3))
 let low_g1 = vecmin(v(xdut.xstack.g1))
 let low_g2 = vecmin(v(xdut.xstack.g2))
 let low_g3 = vecmin(v(xdut.xstack.g3))
 echo "lowest_w1_v = $&low_w1"
-echo "lowest_w2_v = $&lowest"
+echo "lowest_w2_v = $&low_w2"
 echo "lowest_w3_v = $&low_w3"
 echo "lowest_g1_v = $&low_g1"
 echo "lowest_g2_v = $&low_g2"
