@@ -4,10 +4,11 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := pass_stack gate_driver ctl_clamp bias divider comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/milldam_guard.toml
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist test sim signoff crossings clean
+.PHONY: all netlist layout extract test sim signoff crossings clean
 
-all: netlist
+all: netlist layout extract
 
 netlist: $(NETLISTS)
 
@@ -16,6 +17,24 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# draw the pass stack: GDS with its implant markers, and the n-well report
+layout: build/layout/pass_stack.gds
+
+build/layout/pass_stack.gds: layout/pass_stack.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pass_stack.tcl </dev/null >build/layout/pass_stack.log 2>&1 || { tail -20 build/layout/pass_stack.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/pass_stack.log; echo "no $@"; exit 1; }
+	@cat build/layout/pass_stack_wells.md
+
+# extract the pass stack (the sign-off's own match) and merge its parallel fingers
+extract: build/extracted/pass_stack_merged.spice
+
+build/extracted/pass_stack_merged.spice: build/layout/pass_stack.gds build/netlist/pass_stack.spice scripts/merge_fingers.tcl
+	rm -f $@
+	signoff extract signoff/pass_stack.toml pass_stack -D merged=""
+	tclsh scripts/merge_fingers.tcl build/extracted/pass_stack.spice $@
 
 # run the project's own script tests
 test:

@@ -18,19 +18,25 @@ xdriver VCTL VSS VBN VBP CMP CON BOOST PUON DISON FLAG UVLOW UVOK gate_driver
 xstack VPIN VRAIL VSS VCTL VBN CON BOOST PUON DISON W1 W2 W3 pass_stack
 
 * n-well to substrate junctions
-* The kit's sg13_hv_pmos carries no well diode, so each well of the stack gets
-* one of its estimated drawn area here; without them no reverse current flows.
-xwell1 W1 VSS ddnwpsub w=100e-6 l=100e-6
-xwell2 W2 VSS ddnwpsub w=90e-6 l=90e-6
-xwell3 W3 VSS ddnwpsub w=90e-6 l=90e-6
+* The kit's sg13_hv_pmos carries no well diode and Magic extracts none, so each
+* well net of the stack gets one ddnwpsub of the drawn wells' total area and
+* perimeter (build/layout/pass_stack_wells.md, written by make layout):
+* | Well | Wells | Area (um2) | Perimeter (um) |
+* |------|-------|------------|----------------|
+* | W1   | 19    | 6409.3     | 1453.1         |
+* | W2   | 13    | 5537.7     | 1177.9         |
+* | W3   | 13    | 5462.9     | 1148.6         |
+xwell1 W1 VSS ddnwpsub w=717.63e-6 l=8.93e-6
+xwell2 W2 VSS ddnwpsub w=579.38e-6 l=9.56e-6
+xwell3 W3 VSS ddnwpsub w=564.62e-6 l=9.68e-6
 * The control blocks' PMOS wells sit on VCTL, but for the clamp's second diode,
 * whose well is its own source NW2.
 xwellctl VCTL VSS ddnwpsub w=45e-6 l=45e-6
 xwellclamp NW2 VSS ddnwpsub w=12e-6 l=12e-6
 
 * estimated wire loads between blocks
-xwire_vpin VPIN VSS cparasitic c=500f
-xwire_vrail VRAIL VSS cparasitic c=500f
+* VPIN, VRAIL, CON, BOOST, PUON and DISON end in the drawn pass stack, whose
+* extracted netlist carries their wiring; the other nets keep their estimates.
 xwire_vctl VCTL VSS cparasitic c=60f
 xwire_vbn VBN VSS cparasitic c=120f
 xwire_vbp VBP VSS cparasitic c=20f
@@ -40,10 +46,6 @@ xwire_uvlow UVLOW VSS cparasitic c=20f
 xwire_uvok UVOK VSS cparasitic c=30f
 xwire_vref VREF VSS cparasitic c=20f
 xwire_cmp CMP VSS cparasitic c=30f
-xwire_con CON VSS cparasitic c=60f
-xwire_boost BOOST VSS cparasitic c=60f
-xwire_puon PUON VSS cparasitic c=40f
-xwire_dison DISON VSS cparasitic c=40f
 xwire_flag FLAG VSS cparasitic c=20f
 xwire_trim0 TRIM0 VSS cparasitic c=20f
 xwire_trim1 TRIM1 VSS cparasitic c=20f

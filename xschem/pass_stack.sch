@@ -17,7 +17,7 @@ small: they only charge a well through 1 MOhm} 4740 -900 0 0 0.2 0.2 {}
 T {RW1 to RW3, 1 MOhm rppd:
 2 uA of well-to-substrate current under reverse supply} 4740 -700 0 0 0.2 0.2 {}
 T {Gate selectors} 0 -500 0 0 0.3 0.3 {}
-T {forward half (A) weak, 0.3u/10u, so the four-unit hold beats it even with the whole
+T {forward half (A) weak, 1u/33u (W/L 0.03; a 0.3 um wide one drew with metal spacing errors from the kit Magic generator), so the four-unit hold beats it even with the whole
 pin across its device, after the boost has ended (a slow power-up at slow_cold);
 reverse half (B) strong, 4u/1u, to hold the gate
 on its terminal under reverse supply} 420 -400 0 0 0.2 0.2 {}
@@ -68,7 +68,9 @@ T {Hold string} 0 1800 0 0 0.3 0.3 {}
 T {taps T2 0.80 and T3 0.40 of G1, compensated (equal R times C in each segment).
 6 MOhm: 1 uA at 8 V; capacitors track a 100 ns gate edge. T2 at 0.80, not 0.77:
 after a trip F2 holds G2 at T2 less its threshold, and at 0.77 P2 kept 0.3 V of
-Vsg and leaked N1 down to 0.63 of the pin at slow_hot (11.4% off its third)} 1100 1900 0 0 0.2 0.2 {}
+Vsg and leaked N1 down to 0.63 of the pin at slow_hot (11.4% off its third).
+Capacitors in equal 19.6 um MIM units (CT1 four, CT2 and CT3 two each), so that
+they match in one common-centroid row with a dummy at each end} 1100 1900 0 0 0.2 0.2 {}
 T {Holds} 1700 2200 0 0 0.3 0.3 {}
 T {D1, D1B, F2 hold G2: blocking diodes from G1, follower on T2;
 1 mA for 50 ns against the gate's coupling to the falling channel} 2360 2300 0 0 0.2 0.2 {}
@@ -217,7 +219,7 @@ C {lab_pin.sym} 3940 -610 0 0 {name=l84 lab=W3}
 C {sg13g2_pr/rhigh.sym} 4100 -640 0 0 {name=RWS3 w=0.5e-6 l=1700e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4100 -670 0 0 {name=l84b lab=N2}
 C {lab_pin.sym} 4100 -610 0 0 {name=l84c lab=WS3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 -380 0 0 {name=G1A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -380 0 0 {name=G1A l=33u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -410 2 0 {name=l85 lab=VPIN}
 C {lab_pin.sym} 40 -380 0 0 {name=l86 lab=N1}
 C {lab_pin.sym} 80 -350 2 0 {name=l87 lab=G1}
@@ -227,7 +229,7 @@ C {lab_pin.sym} 320 -410 2 0 {name=l89 lab=N1}
 C {lab_pin.sym} 280 -380 0 0 {name=l90 lab=VPIN}
 C {lab_pin.sym} 320 -350 2 0 {name=l91 lab=G1}
 C {lab_pin.sym} 320 -380 2 0 {name=l92 lab=W1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 -260 0 0 {name=G2A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -260 0 0 {name=G2A l=33u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -290 2 0 {name=l93 lab=N1}
 C {lab_pin.sym} 40 -260 0 0 {name=l94 lab=N2}
 C {lab_pin.sym} 80 -230 2 0 {name=l95 lab=G2}
@@ -237,7 +239,7 @@ C {lab_pin.sym} 320 -290 2 0 {name=l97 lab=N2}
 C {lab_pin.sym} 280 -260 0 0 {name=l98 lab=N1}
 C {lab_pin.sym} 320 -230 2 0 {name=l99 lab=G2}
 C {lab_pin.sym} 320 -260 2 0 {name=l100 lab=W2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 -140 0 0 {name=G3A l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -140 0 0 {name=G3A l=33u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -170 2 0 {name=l101 lab=N2}
 C {lab_pin.sym} 40 -140 0 0 {name=l102 lab=VRAIL}
 C {lab_pin.sym} 80 -110 2 0 {name=l103 lab=G3}
@@ -547,15 +549,30 @@ C {lab_pin.sym} 300 2070 0 0 {name=l314 lab=T3}
 C {sg13g2_pr/rhigh.sym} 300 2160 0 0 {name=T3 w=0.5e-6 l=800e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 2130 0 0 {name=l315 lab=T3}
 C {lab_pin.sym} 300 2190 0 0 {name=l316 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 60 1920 0 0 {name=CT1 model=cap_cmim w=39.2e-6 l=39.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 60 1890 0 0 {name=l317 lab=G1}
-C {lab_pin.sym} 60 1950 0 0 {name=l318 lab=T2}
-C {sg13g2_pr/cap_cmim.sym} 60 2040 0 0 {name=CT2 model=cap_cmim w=27.7e-6 l=27.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 60 2010 0 0 {name=l319 lab=T2}
-C {lab_pin.sym} 60 2070 0 0 {name=l320 lab=T3}
-C {sg13g2_pr/cap_cmim.sym} 60 2160 0 0 {name=CT3 model=cap_cmim w=27.7e-6 l=27.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 60 2130 0 0 {name=l321 lab=T3}
-C {lab_pin.sym} 60 2190 0 0 {name=l322 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 60 1920 0 0 {name=CT1A model=cap_cmim w=19.6e-6 l=19.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 60 1890 0 0 {name=l900 lab=G1}
+C {lab_pin.sym} 60 1950 0 0 {name=l901 lab=T2}
+C {sg13g2_pr/cap_cmim.sym} -60 1920 0 0 {name=CT1B model=cap_cmim w=19.6e-6 l=19.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -60 1890 0 0 {name=l902 lab=G1}
+C {lab_pin.sym} -60 1950 0 0 {name=l903 lab=T2}
+C {sg13g2_pr/cap_cmim.sym} -180 1920 0 0 {name=CT1C model=cap_cmim w=19.6e-6 l=19.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -180 1890 0 0 {name=l904 lab=G1}
+C {lab_pin.sym} -180 1950 0 0 {name=l905 lab=T2}
+C {sg13g2_pr/cap_cmim.sym} -300 1920 0 0 {name=CT1D model=cap_cmim w=19.6e-6 l=19.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 1890 0 0 {name=l906 lab=G1}
+C {lab_pin.sym} -300 1950 0 0 {name=l907 lab=T2}
+C {sg13g2_pr/cap_cmim.sym} 60 2040 0 0 {name=CT2A model=cap_cmim w=19.6e-6 l=19.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 60 2010 0 0 {name=l910 lab=T2}
+C {lab_pin.sym} 60 2070 0 0 {name=l911 lab=T3}
+C {sg13g2_pr/cap_cmim.sym} -60 2040 0 0 {name=CT2B model=cap_cmim w=19.6e-6 l=19.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -60 2010 0 0 {name=l912 lab=T2}
+C {lab_pin.sym} -60 2070 0 0 {name=l913 lab=T3}
+C {sg13g2_pr/cap_cmim.sym} 60 2160 0 0 {name=CT3A model=cap_cmim w=19.6e-6 l=19.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 60 2130 0 0 {name=l920 lab=T3}
+C {lab_pin.sym} 60 2190 0 0 {name=l921 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -60 2160 0 0 {name=CT3B model=cap_cmim w=19.6e-6 l=19.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -60 2130 0 0 {name=l922 lab=T3}
+C {lab_pin.sym} -60 2190 0 0 {name=l923 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 2320 0 0 {name=D1 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 2290 2 0 {name=l323 lab=G1}
 C {lab_pin.sym} 1740 2320 0 0 {name=l324 lab=HD2A}
