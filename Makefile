@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/milldam_guard.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout extract test sim signoff crossings clean
+.PHONY: all netlist layout extract plot test sim signoff crossings clean
 
 all: netlist layout extract
 
@@ -28,13 +28,22 @@ build/layout/pass_stack.gds: layout/pass_stack.tcl
 	@test -s $@ || { tail -20 build/layout/pass_stack.log; echo "no $@"; exit 1; }
 	@cat build/layout/pass_stack_wells.md
 
-# extract the pass stack (the sign-off's own match) and merge its parallel fingers
+# extract the pass stack (the sign-off's own match), merge its parallel fingers
+# and series bars, and combine its parasitic capacitors per pair of nets
 extract: build/extracted/pass_stack_merged.spice
 
-build/extracted/pass_stack_merged.spice: build/layout/pass_stack.gds build/netlist/pass_stack.spice scripts/merge_fingers.tcl
+build/extracted/pass_stack_merged.spice: build/layout/pass_stack.gds build/netlist/pass_stack.spice scripts/merge_fingers.tcl scripts/reduce_caps.tcl
 	rm -f $@
 	signoff extract signoff/pass_stack.toml pass_stack -D merged=""
-	tclsh scripts/merge_fingers.tcl build/extracted/pass_stack.spice $@
+	tclsh scripts/merge_fingers.tcl build/extracted/pass_stack.spice build/extracted/pass_stack_devices.spice
+	tclsh scripts/reduce_caps.tcl build/extracted/pass_stack_devices.spice $@
+
+# draw the pass stack layout to a PNG for the README (needs netpbm)
+plot: doc/pass_stack.png
+
+doc/pass_stack.png: build/layout/pass_stack.gds scripts/plot_layout.tcl
+	LAYOUT_GDS=$< LAYOUT_TOP=pass_stack LAYOUT_PNG=$@ LAYOUT_TITLE='milldam-guard pass stack' \
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/plot_layout.tcl </dev/null
 
 # run the project's own script tests
 test:

@@ -140,3 +140,29 @@ The landed schematic was read as netlists and waveforms, and its benches were re
      - Fault coverage
      - tests/faults/ladder_segment_long.patch draws the middle segment of the share ladder twice as long.
      - ``stress_sweep`` at tt: 3.92 V against the 3.0 V row, so the row fails.
+
+Review of the drawn stack
+-------------------------
+
+The pass stack is drawn by ``layout/pass_stack.tcl`` (``make layout``) and extracted by ``make extract``. Figures in this table are from ``signoff sim`` runs of the extracted stack made on 2026-12-23 at the corner named, and from ``signoff run signoff/pass_stack.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - Failing case
+     - Severity
+     - Fix or reason
+     - Bench and figure seen
+   * - Magic extracts 1490 MOS fingers and 254 resistor bars; every bench would simulate them one by one.
+     - CI time
+     - ``scripts/merge_fingers.tcl`` merges parallel fingers into one instance and series bars into one resistor: 69 MOS and 34 resistors, the schematic's 115 devices less the shorted dummies and with each pass device's four parallel units in one instance, whose mismatch the kit scales with the whole gate area.
+     - ``powerup_slow`` at slow_cold: 16 s on the schematic, 52 s with fingers merged, 38 s with chains merged as well.
+   * - Matching of the drawn pass devices, ladder and grading capacitors.
+     - Sharing
+     - P1 to P3 in four units each, P1 P2 P3 P3 P2 P1 over P3 P2 P1 P1 P2 P3, one n-well a unit; the ladder RL1 RL2 RL3 RL3 RL2 RL1 and the gate-bias string in 100 um units mirrored about its middle, each with a dummy at each end; CT1 to CT3 in eight 19.6 um units, D CT1 CT2 CT3 CT1 CT1 CT3 CT2 CT1 D. Project rows step_share_mismatch and stress_sweep_mismatch, 10 samples each, on the extracted stack.
+     - ``step``: ``share_error_pct`` 12.4% at slow_hot against 10%, open (the wiring's capacitance on T2 and T3, doc/failures.md); ``stress_sweep``: 2.713 V at slow_cold.
+   * - A layout slip that the schematic cannot show.
+     - Fault coverage
+     - ``tests/faults/selector_wrong_well.patch`` draws the well selector W2A with its body on W1; the fault entry of ``signoff/pass_stack.toml`` expects ``lvs`` to fail. ``tests/faults/ladder_segment_long.patch`` now lengthens RL2 in the schematic and the layout alike, so that LVS still matches and ``stress_sweep`` on the extracted stack catches it.
+     - ``signoff run`` faults check (CI run).

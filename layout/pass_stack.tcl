@@ -3,16 +3,16 @@
 # Run by `make layout` in Magic with the kit's rcfile; writes build/layout/pass_stack.gds.
 # Devices come from the kit's Magic generators (sg13_hv_pmos, sg13_hv_nmos, rhigh, rppd,
 # cap_cmim). Each row of devices has a channel above it: every terminal rises on Metal4 to
-# its net's Metal3 track there, and each track runs left to its net's Metal4 spine, where
-# the ports are labelled.
+# its net's Metal3 track there. A net on more than one channel, and each port, runs left
+# to a Metal4 spine; the ports are labelled at the spines' top ends.
 #
 # | Row | Contents                                                             |
 # |-----|----------------------------------------------------------------------|
 # | 0-1 | P1 to P3, four units each, common centroid, one n-well a unit         |
 # | 2   | PMOS selectors, clamps, pull-up, blocking diodes                      |
-# | 3   | NMOS pull-down stacks, K string diodes, rail discharge, followers     |
+# | 3   | NMOS pull-down stacks, K string diodes, rail discharge               |
 # | 4   | long rhigh and rppd resistors, each in series bars                   |
-# | 5   | share ladder and gate-bias string, interdigitated with end dummies   |
+# | 5   | gate-bias string and its followers; share ladder; end dummies         |
 # | 6   | grading and coupling MIM capacitors, interdigitated with end dummies |
 
 set outdir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -207,34 +207,28 @@ proc cap {name side nets} {
 }
 
 # Channel above a row: one Metal3 track a net, rises on Metal4, vias where they meet.
-set spine_x {}
-set spine_taps {}
-set SX -1.0
+# The tracks are painted at the end, once it is known which nets need a spine.
+set tracks {}
 proc channel {ytop_row} {
-    global rises spine_x spine_taps SX
+    global rises tracks
     set nets {}
     foreach r $rises { set n [lindex $r 0]; if {$n ni $nets} { lappend nets $n } }
     set y [expr {$ytop_row + 1.5}]
     foreach n $nets {
         set tw [wid $n]
-        if {![dict exists $spine_x $n]} {
-            set SX [expr {$SX - 0.6 - $tw}]
-            dict set spine_x $n [expr {$SX + $tw/2}]
-        }
         set ty [expr {$y + $tw/2}]
-        set xs [dict get $spine_x $n]
-        set xmax $xs
+        set xmin 1e9
+        set xmax -1e9
         foreach r $rises {
             lassign $r rn rx ry rw
             if {$rn ne $n} continue
             set h [expr {$rw/2.0}]
             rect metal4 [expr {$rx-$h}] [expr {$ry-$h}] [expr {$rx+$h}] [expr {$ty+$tw/2}]
             rect via3 [expr {$rx-$h}] [expr {$ty-$tw/2}] [expr {$rx+$h}] [expr {$ty+$tw/2}]
+            set xmin [expr {min($xmin, $rx-$h)}]
             set xmax [expr {max($xmax, $rx+$h)}]
         }
-        rect metal3 [expr {$xs-$tw/2}] [expr {$ty-$tw/2}] $xmax [expr {$ty+$tw/2}]
-        rect via3 [expr {$xs-$tw/2}] [expr {$ty-$tw/2}] [expr {$xs+$tw/2}] [expr {$ty+$tw/2}]
-        dict lappend spine_taps $n $ty
+        lappend tracks [list $n $ty $tw $xmin $xmax]
         set y [expr {$ty + $tw/2 + 0.6}]
     }
     set rises {}
@@ -280,8 +274,7 @@ foreach {name w l ng nets} {
     XW3A 2 2 1 {WS3 VRAIL N2 W3}     XW3B 2 2 1 {WS3 N2 VRAIL W3}
     XG3A 1 33 1 {G3 VRAIL N2 W3}     XG3B 4 1 1 {G3 N2 VRAIL W3}
     XC3A 4 0.5 1 {C3 C3 N2 W3}       XC3B 4 0.5 1 {G3 G3 C3 W3}
-    XMR 2 1 1 {G3 X VRAIL W3}        XQ3A 4 0.5 1 {Q3 Q3 G3 W3}
-    XQ3B 4 0.5 1 {T3 T3 Q3 W3}
+    XMR 2 1 1 {G3 X VRAIL W3}
 } {
     mos $name hv_pmos $w $l $ng $nets
 }
@@ -307,7 +300,6 @@ foreach {name w l ng nets} {
     XMPE 4 0.5 1 {DPE K3 DPA VSS}   XMPS 4 0.5 1 {DPA PUON DPS VSS}
     XMPH 20 4 2 {DPS VBN VSS VSS}
     XMDC 40 0.5 4 {VRAIL KD DD VSS} XMDS 6 2 1 {DD DISON VSS VSS}
-    XF2 100 0.5 10 {HD2 T2 G2 VSS}  XF3 20 0.5 2 {HD3 T3 G3 VSS}
 } {
     mos $name hv_nmos $w $l $ng $nets
 }
@@ -333,26 +325,12 @@ foreach {name type l k nets} {
 }
 set y [channel [rowtop]]
 
-# ---- row 5: share ladder and gate-bias string, common centroid, dummy at each end ----
-# Ladder: RL1 RL2 RL3 RL3 RL2 RL1, two 6 um units each (w 1 um). String: 100 um units,
-# T1 four, T2 eight, T3 eight, in a sequence mirrored about its middle.
+# ---- row 5: gate-bias string and its followers, share ladder ----
+# String: 100 um units, T1 four, T2 eight, T3 eight, in a sequence mirrored about its
+# middle, a dummy at each end, then the hold followers F2 and F3 and G3's diode Q3 beside
+# it, so that the taps T2 and T3 stay short. Ladder: RL1 RL2 RL3 RL3 RL2 RL1, two 6 um
+# units each (w 1 um), a dummy at each end.
 row $y
-res XRLD0 rhigh 6 1 {VSS VSS VSS} 1
-set ladder {RL1 {VPIN RL1M N1} RL2 {N1 RL2M N2} RL3 {N2 RL3M VRAIL}}
-set ladder_unit {RL1 6 RL2 6 RL3 6}
-set seen {}
-foreach u {RL1 RL2 RL3 RL3 RL2 RL1} {
-    lassign [dict get $ladder $u] a m b
-    set lu [dict get $ladder_unit $u]
-    if {$u in $seen} {
-        res X${u}_1 rhigh $lu 1 [list $m $b VSS] 1
-    } else {
-        res X${u}_0 rhigh $lu 1 [list $a $m VSS] 1
-        lappend seen $u
-    }
-}
-res XRLD1 rhigh 6 1 {VSS VSS VSS} 1
-set X [expr {$X + 4.0}]
 res XTD0 rhigh 100 1 {VSS VSS VSS}
 set half {T2 T3 T1 T2 T3 T2 T3 T1 T2 T3}
 set seq [concat $half [lreverse $half]]
@@ -369,13 +347,33 @@ foreach u $seq {
     dict incr count $u
 }
 res XTD1 rhigh 100 1 {VSS VSS VSS}
+mos XF2 hv_nmos 100 0.5 10 {HD2 T2 G2 VSS}
+mos XF3 hv_nmos 20 0.5 2 {HD3 T3 G3 VSS}
+mos XQ3A hv_pmos 4 0.5 1 {Q3 Q3 G3 W3}
+mos XQ3B hv_pmos 4 0.5 1 {T3 T3 Q3 W3}
+set X [expr {$X + 4.0}]
+res XRLD0 rhigh 6 1 {VSS VSS VSS} 1
+set ladder {RL1 {VPIN RL1M N1} RL2 {N1 RL2M N2} RL3 {N2 RL3M VRAIL}}
+set ladder_unit {RL1 6 RL2 6 RL3 6}
+set done {}
+foreach u {RL1 RL2 RL3 RL3 RL2 RL1} {
+    lassign [dict get $ladder $u] a m b
+    set lu [dict get $ladder_unit $u]
+    if {$u in $done} {
+        res X${u}_1 rhigh $lu 1 [list $m $b VSS] 1
+    } else {
+        res X${u}_0 rhigh $lu 1 [list $a $m VSS] 1
+        lappend done $u
+    }
+}
+res XRLD1 rhigh 6 1 {VSS VSS VSS} 1
 set y [channel [rowtop]]
 
 # ---- row 6: capacitors, grading units in common centroid with end dummies ----
 row $y
 cap XCTD0 19.6 {VSS VSS}
 set ci {CT1 0 CT2 0 CT3 0}
-foreach u {CT1 CT2 CT3 CT1 CT1 CT3 CT2 CT1} {
+foreach u {CT1 CT2 CT3 CT1 CT1 CT1 CT3 CT2 CT1} {
     set nets [dict get {CT1 {G1 T2} CT2 {T2 T3} CT3 {T3 VSS}} $u]
     cap X${u}_[dict get $ci $u] 19.6 $nets
     dict incr ci $u
@@ -389,8 +387,34 @@ cap XCY2 17.3 {Y VPIN}
 set y [channel [rowtop]]
 
 # ---- spines and ports ----
+# A net on more than one channel, or a port, gets a Metal4 spine at the left
+# edge; the gate-bias taps take the innermost, so that their wiring stays short.
 set ports {VPIN VRAIL VSS VCTL VBN CON BOOST PUON DISON W1 W2 W3}
 set ytop [expr {$y + 2.0}]
+set seen {}
+foreach t $tracks { dict incr seen [lindex $t 0] }
+set order {T2 T3}
+foreach t $tracks { set n [lindex $t 0]; if {$n ni $order} { lappend order $n } }
+set spine_x {}
+set SX -1.0
+foreach n $order {
+    if {[dict get $seen $n] < 2 && $n ni $ports} continue
+    set tw [wid $n]
+    set SX [expr {$SX - 0.6 - $tw}]
+    dict set spine_x $n [expr {$SX + $tw/2}]
+}
+set spine_taps {}
+foreach t $tracks {
+    lassign $t n ty tw xmin xmax
+    if {[dict exists $spine_x $n]} {
+        set xs [dict get $spine_x $n]
+        set xmin [expr {$xs - $tw/2}]
+        rect via3 $xmin [expr {$ty-$tw/2}] [expr {$xs+$tw/2}] [expr {$ty+$tw/2}]
+        dict lappend spine_taps $n $ty
+    }
+    set xmax [expr {max($xmax, $xmin + 1.0)}]
+    rect metal3 $xmin [expr {$ty-$tw/2}] $xmax [expr {$ty+$tw/2}]
+}
 dict for {n xs} $spine_x {
     set tw [wid $n]
     set taps [lsort -real [dict get $spine_taps $n]]

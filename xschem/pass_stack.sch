@@ -69,8 +69,10 @@ T {taps T2 0.80 and T3 0.40 of G1, compensated (equal R times C in each segment)
 6 MOhm: 1 uA at 8 V; capacitors track a 100 ns gate edge. T2 at 0.80, not 0.77:
 after a trip F2 holds G2 at T2 less its threshold, and at 0.77 P2 kept 0.3 V of
 Vsg and leaked N1 down to 0.63 of the pin at slow_hot (11.4% off its third).
-Capacitors in equal 19.6 um MIM units (CT1 four, CT2 and CT3 two each), so that
-they match in one common-centroid row with a dummy at each end} 1100 1900 0 0 0.2 0.2 {}
+Capacitors in equal 19.6 um MIM units, so that they match in one common-centroid
+row with a dummy at each end. CT2 and CT3 two units each; CT1 five, not four: the drawn
+wiring puts about 0.1 pF from T2 and from T3 to VSS, and equal RC would need
+CT1 = 2 CT2 + 4 C(T2), so the fifth unit keeps T2 at 0.80 of G1 during the collapse} 1100 1900 0 0 0.2 0.2 {}
 T {Holds} 1700 2200 0 0 0.3 0.3 {}
 T {D1, D1B, F2 hold G2: blocking diodes from G1, follower on T2;
 1 mA for 50 ns against the gate's coupling to the falling channel} 2360 2300 0 0 0.2 0.2 {}
@@ -561,6 +563,9 @@ C {lab_pin.sym} -180 1950 0 0 {name=l905 lab=T2}
 C {sg13g2_pr/cap_cmim.sym} -300 1920 0 0 {name=CT1D model=cap_cmim w=19.6e-6 l=19.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 1890 0 0 {name=l906 lab=G1}
 C {lab_pin.sym} -300 1950 0 0 {name=l907 lab=T2}
+C {sg13g2_pr/cap_cmim.sym} -420 1920 0 0 {name=CT1E model=cap_cmim w=19.6e-6 l=19.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -420 1890 0 0 {name=l930 lab=G1}
+C {lab_pin.sym} -420 1950 0 0 {name=l931 lab=T2}
 C {sg13g2_pr/cap_cmim.sym} 60 2040 0 0 {name=CT2A model=cap_cmim w=19.6e-6 l=19.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 2010 0 0 {name=l910 lab=T2}
 C {lab_pin.sym} 60 2070 0 0 {name=l911 lab=T3}

@@ -179,6 +179,41 @@ With the global shunt gone, the DC walk of the pin from 0 to -5 V stopped at the
 Cause: once VCTL falls below VSS every device of the control path is off, so the nodes of the gate driver, comparator, divider straps and bias see only leakage, 1e-20 A or less at slow_cold. The DC matrix is singular there in double precision: dynamic gmin stepping converged down to 1 pS on every node and failed at the last step without it, a 1 pS shunt let the walk through and 0.1 pS did not, and a 1 pS probe on the control nodes or the pass stack's pull-down nodes alone was not enough. xdut.xbias.tap1 and xdut.xstack.kd, which the singular-matrix warnings name, lie on rppd and rhigh strings and have a DC path; the warnings come from the divergence. Leaks in the control blocks would need resistors of a teraohm, far beyond the kit's.
 Fix: the reverse bench starts from an operating point at -5 V that holds the control path's nodes at 0 V, the charge they had unpowered, solves every node of the pass stack, and then lets the held nodes go for 20 us. Where a DC walk converges (slow_hot, fast_hot, and tt with the rail at 0 V) the currents agree to four digits and vmax to 0.1 mV at slow_hot. Holding the pull-down stacks' nodes as well gave 2.95 V on BD1 at the first instant, an artefact of D1C held at 0 V; they are left free. All four corners run (reverse, schematic, 2026-12-23): 0.129 to 0.306 mA with the rail at 0 V, 0.159 to 0.381 mA with it at 3.3 V, vmax 2.836 to 2.854 V.
 
+## Layout
+
+### Weak selector halves too narrow to draw
+The forward halves of the gate selectors (G1A, G2A, G3A) were 0.3u/10u. The kit's Magic generator drew them with Metal1 and Metal2 spacing errors and a pSD enclosure error at the gate (signoff run --only drc on a test cell, 2026-12-23).
+Fix: 1u/33u, the same W/L of 0.03, so the same weak current; the gate grows by 30 um2, small against the gate node's picofarads.
+
+### The kit generator's own gate and drain vias
+With its own Metal2 over the gate contacts (conn_gates) and over the S/D stripes, the generator left 0.08 to 0.10 um of Metal2 between them on every device (M2.b). A gate contact at one end only left the other end of each finger short of pSD (pSD.i, 1440 errors, and pSD.j on the NMOS).
+Fix: gate contacts at both ends joined on Metal1, and every Metal2 shape drawn by layout/pass_stack.tcl: drains joined in the lower half and sources in the upper half of the fingers, the gate taken from the upper contact row with a via of the row's own 0.21 um height, the body from the ring's side below the first drain pad.
+
+### Small pads under the minimum area
+Via stacks of 0.3 um left Metal2, Metal3 and single-tap Metal4 spines under the 0.144 um2 minimum (M2.d, M3.d, M4.d), and the TopVia1 above each MIM had only 0.1 um of TopMetal1 around it (TV1.d, 0.42 um).
+Fix: 0.4 um pads on the middle layers, spines at least 1 um long, TopMetal1 1.35 um around each TopVia1 stack. The drawn stack has no DRC error in the kit's KLayout deck (signoff run signoff/pass_stack.toml --only drc, 2026-12-23).
+
+### Serpentine resistors and the missing implant markers
+A snake rhigh from the generator came back from its GDS as one resistor with both ends on one net and a negative width: the GDS's resistor marker covers the bends, and the extraction reads it as one sheet. Magic also writes no EXTBlock (111/0) over rppd and rhigh and no nSD (7/0) over rhigh, so the extraction saw no resistor at all.
+Fix: every long resistor is a row of straight bars of equal length joined in series by Metal2 (LVS merges series segments), and layout/pass_stack.tcl appends EXTBlock and nSD rectangles, the poly grown by 0.18 um, to the GDS it writes. LVS matches 120 devices and 12 ports.
+
+### Grading capacitors above the generator's largest MIM
+CT1 was one 39.2 um square and CT2 and CT3 27.7 um squares; the generator draws MIM squares up to 30 um, and unequal sizes cannot share a common centroid.
+Fix: eight equal 19.6 um units (CT1 four, CT2 and CT3 two each, the same total area) in one row, D CT1 CT2 CT3 CT1 CT1 CT3 CT2 CT1 D, with a dummy at each end.
+
+### Extracted fingers and chains slow every bench
+Magic extracts each of the 1490 MOS fingers and each of the 254 resistor bars as its own instance. powerup_slow at slow_cold took 16 s on the schematic and 52 s on the raw extraction with only the fingers merged; drop at slow_hot 260 s (signoff sim, 2026-12-23).
+Fix: scripts/merge_fingers.tcl merges parallel fingers into one instance (69 MOS) and series bars into one resistor (34), moving a bar's parasitic capacitance to its nearer end; 235 capacitors of 0.09 pF between points of one chain drop out of 11.65 pF. powerup_slow at slow_cold then takes 38 s and drop at slow_hot 186 s. The four units of each pass device merge as well: they are parallel, and the kit's mismatch scales with the total gate area, so one instance of 4480 um draws the same spread as four of 1120 um.
+
+### Transient sharing on the extracted stack
+On the extracted stack step's share error is 12.4% at slow_hot, 12.3% at slow_cold and 10.8% at tt, against 6.6% on the schematic and the 10% row (signoff sim step, 2026-12-23).
+Cause: the wiring adds 0.38 pF to T2 and 0.46 pF to T3, whose grading capacitors are 1.2 pF, and about 1.1 pF to each gate. The compensated gate-bias string then divides G1 below 0.80 and 0.40 while the rail collapses, and the holds keep G2 and G3 low, so N1 and N2 sit low.
+Not fixed yet: signoff/pending holds step_share and step_share_mismatch. Next: shorter T2 and T3 tracks (the taps sit in three rows and run to spines at the left edge), then grading capacitors sized with the drawn parasitics.
+
+### The schematic run of powerup_slow stalls with the drawn well diodes
+With the well diodes sized from the drawn wells (W1 717.6 x 8.9 um, the same area as 6409 um2 but 3.6 times the perimeter of the old 100 um square), powerup_slow at slow_cold on the schematic stopped at 837.7 us, "trouble with xdut.xwell1 douter"; the same bench on the extracted stack ran through (signoff sim, 2026-12-23).
+Not analysed further: every bench now simulates the extracted stack, and the schematic run serves only for timing, taken from the last commit before the layout (16 s).
+
 ## Simulation
 
 ### ngspice 45 and the kit's well diode
