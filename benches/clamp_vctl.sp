@@ -41,7 +41,7 @@ xwire_uvok uvok 0 cparasitic c=30f
 .control
 set num_threads=1
 echo running the pin through the supply, 3.0 V and 8 V
-tran 20n 80u 0 50n uic
+tran 20n 80u 0 10n uic
 
 * average VCTL over the last 2 us of each level
 meas tran vctl_vdd_v avg v(vctl) from=28u to=30u

@@ -77,11 +77,19 @@ The design holds no linear feedback amplifier. Both comparators run open loop, w
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45, Tcl 8.6, make, and the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45, Magic 8.3, Tcl 8.6, make, and the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+Draw the pass stack, extract it and merge its fingers and resistor bars (every bench simulates this netlist):
+
+    make layout extract
 
 Run the main bench (the whole function at the typical corner):
 
     make sim
+
+Draw the layout plot `doc/pass_stack.png` (needs netpbm's pnmtopng; not part of CI):
+
+    make plot
 
 Run the tests (the netlists, then the worst-device-voltage script's tests):
 
@@ -93,19 +101,23 @@ Run each leaf block's own bench once at each crossing corner that the specificat
 
 The crossing corners live in `crossings/milldam_guard.crossings.toml`, which includes the sign-off configuration and adds them, so CI never judges a row there.
 
-`.ci/run` installs what is missing, builds the netlists, runs the tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`, and ends with a line of passed and failed steps.
+`.ci/run` installs what is missing, builds the netlists, draws and extracts the pass stack, runs the tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`, and ends with a line of passed and failed steps.
 
 ## Layout of the sources
 
 | Path | Contents |
 |---|---|
 | `xschem/` | the six leaf blocks as xschem schematics: pass_stack, gate_driver, ctl_clamp, bias, divider, comparator |
-| `spice/milldam_guard.spice` | the top level, with the n-well diodes of the stack and the estimated wire loads |
+| `layout/pass_stack.tcl` | the Magic Tcl script that draws the pass stack from the kit's device generators (`make layout`) |
+| `spice/milldam_guard.spice` | the top level, with the n-well diodes of the drawn wells and the estimated wire loads of the nets outside the stack |
 | `benches/` | one ngspice deck for each row of the specification and of the project's own rows, and one for each leaf block alone with its neighbours as loads (stack_drop, driver_delay, clamp_vctl, bias_unit, divider_ratio, comparator_delay) |
 | `crossings/` | the configuration with the crossing corners, for `make crossings` |
 | `scripts/vmax.tcl` | the largest \|Vgs\|, \|Vds\| and \|Vgd\| of every sg13_hv device over a run |
 | `scripts/crossings.tcl` | runs the block benches at the crossing corners and writes doc/crossings.md |
-| `signoff/` | the configuration, the locked limits and the list of open items |
+| `scripts/merge_fingers.tcl` | merges the extraction's parallel MOS fingers and series resistor bars into one instance each |
+| `scripts/reduce_caps.tcl` | combines the extraction's parasitic capacitors per pair of nets, and moves coupling below 0.1 fF to VSS |
+| `scripts/plot_layout.tcl` | draws a GDS's top cell to a PNG in Magic (`make plot`) |
+| `signoff/` | the configurations (`milldam_guard.toml`, the whole circuit, kind models; `pass_stack.toml`, the drawn stack alone, kind analog), the locked limits and the list of open items |
 | `tests/` | the worst-device-voltage script's tests and cases, and `tests/faults/`, the planted faults that `signoff run` applies to a copy |
 | `doc/` | the design review, the design failures met and their fixes, the block benches at the crossing corners |
 

@@ -206,9 +206,15 @@ Magic extracts each of the 1490 MOS fingers and each of the 254 resistor bars as
 Fix: scripts/merge_fingers.tcl merges parallel fingers into one instance (69 MOS) and series bars into one resistor (34), moving a bar's parasitic capacitance to its nearer end; 235 capacitors of 0.09 pF between points of one chain drop out of 11.65 pF. powerup_slow at slow_cold then takes 38 s and drop at slow_hot 186 s. The four units of each pass device merge as well: they are parallel, and the kit's mismatch scales with the total gate area, so one instance of 4480 um draws the same spread as four of 1120 um.
 
 ### Transient sharing on the extracted stack
-On the extracted stack step's share error is 12.4% at slow_hot, 12.3% at slow_cold and 10.8% at tt, against 6.6% on the schematic and the 10% row (signoff sim step, 2026-12-23).
-Cause: the wiring adds 0.38 pF to T2 and 0.46 pF to T3, whose grading capacitors are 1.2 pF, and about 1.1 pF to each gate. The compensated gate-bias string then divides G1 below 0.80 and 0.40 while the rail collapses, and the holds keep G2 and G3 low, so N1 and N2 sit low.
-Not fixed yet: signoff/pending holds step_share and step_share_mismatch. Next: shorter T2 and T3 tracks (the taps sit in three rows and run to spines at the left edge), then grading capacitors sized with the drawn parasitics.
+On the first extracted stack step's share error was 12.4% at slow_hot, 12.3% at slow_cold and 10.8% at tt, against 6.6% on the schematic and the 10% row (signoff sim step, 2026-12-23).
+Cause: the wiring put 0.38 pF on T2 and 0.46 pF on T3, whose grading capacitors are 1.2 pF, and about 1.1 pF on each gate. The compensated gate-bias string then divides G1 below 0.80 and 0.40 while the rail collapses, and the holds keep G2 and G3 low, so N1 and N2 sit low. With the capacitors on T2 and T3 taken out of a scratch copy of the netlist the error fell to 6.6%; with those on the gates taken out it rose to 13.5%.
+Tried:
+1. Shorter taps: nets on one channel lose their spine, T2 and T3 take the innermost spines, and F2, F3 and Q3 move beside the string. T2 and T3 fell to about 0.10 pF each to VSS; the error to 9.8% at slow_hot, 9.4% at slow_cold, 8.0% at tt, 5.1% at fast_hot.
+2. A fifth CT1 unit: equal RC along the string with a capacitance C(T2) from T2 to ground needs CT1 = 2 CT2 + 4 C(T2), about 0.4 pF more than four units. The error is 6.8% at slow_hot, 5.7% at slow_cold, 5.1% at tt, 3.7% at fast_hot, and 6.4 to 7.5% over 10 mismatch samples at slow_hot (signoff sim, 2026-12-23). Kept.
+
+### A block bench stops at the undervoltage edge
+clamp_vctl stopped at tt at 7.51 us of its 10 us power-up, "trouble with xwellclamp doutcapcorner", with the pin at 2.48 V, where the undervoltage comparator's first stage swings and UVLOW falls (signoff sim, 2026-12-23; the whole circuit passes that edge). It is the Newton divergence across a nanosecond logic edge of "Timestep failures at fast logic edges"; the well diode is a bystander.
+Fix: the bench takes at most 10 ns steps, like divider_ratio; it runs at the four corners in 13 s.
 
 ### The schematic run of powerup_slow stalls with the drawn well diodes
 With the well diodes sized from the drawn wells (W1 717.6 x 8.9 um, the same area as 6409 um2 but 3.6 times the perimeter of the old 100 um square), powerup_slow at slow_cold on the schematic stopped at 837.7 us, "trouble with xdut.xwell1 douter"; the same bench on the extracted stack ran through (signoff sim, 2026-12-23).
