@@ -203,7 +203,7 @@ Fix: eight equal 19.6 um units (CT1 four, CT2 and CT3 two each, the same total a
 
 ### Extracted fingers and chains slow every bench
 Magic extracts each of the 1490 MOS fingers and each of the 254 resistor bars as its own instance. powerup_slow at slow_cold took 16 s on the schematic and 52 s on the raw extraction with only the fingers merged; drop at slow_hot 260 s (signoff sim, 2026-12-23).
-Fix: scripts/merge_fingers.tcl merges parallel fingers into one instance (69 MOS) and series bars into one resistor (34), moving a bar's parasitic capacitance to its nearer end; 235 capacitors of 0.09 pF between points of one chain drop out of 11.65 pF. powerup_slow at slow_cold then takes 38 s and drop at slow_hot 186 s. The four units of each pass device merge as well: they are parallel, and the kit's mismatch scales with the total gate area, so one instance of 4480 um draws the same spread as four of 1120 um.
+Fix: scripts/merge_fingers.tcl merges parallel fingers into one instance (69 MOS) and series bars into one resistor (34), moving a bar's parasitic capacitance to its nearer end; 235 capacitors of 0.09 pF between points of one chain drop out of 11.65 pF. powerup_slow at slow_cold then takes 38 s and drop at slow_hot 186 s. scripts/reduce_caps.tcl then joins the 3572 parasitic capacitors per pair of nets and moves coupling under 0.1 fF to VSS at both ends (973 left, every net's total kept): drop at slow_hot takes 21 s, and the 80 runs of twenty benches at four corners 6 min 42 s on 8 cores. With 1 fF as the threshold, powerup_slow at slow_cold stopped at the undervoltage edge (837.5 us, "trouble with xwell2 douter"); with 0.1 fF and 3 fF it ran through, so that edge stays close to the Newton divergence of "Timestep failures at fast logic edges". The four units of each pass device merge as well: they are parallel, and the kit's mismatch scales with the total gate area, so one instance of 4480 um draws the same spread as four of 1120 um.
 
 ### Transient sharing on the extracted stack
 On the first extracted stack step's share error was 12.4% at slow_hot, 12.3% at slow_cold and 10.8% at tt, against 6.6% on the schematic and the 10% row (signoff sim step, 2026-12-23).
