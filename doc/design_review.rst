@@ -144,7 +144,7 @@ The landed schematic was read as netlists and waveforms, and its benches were re
 Review of the drawn stack
 -------------------------
 
-The pass stack is drawn by ``layout/pass_stack.tcl`` (``make layout``) and extracted by ``make extract``. Figures in this table are from ``signoff sim`` runs of the extracted stack made on 2026-12-23 at the corner named, and from ``signoff run signoff/pass_stack.toml``.
+The pass stack is drawn by ``layout/pass_stack.tcl`` (``make layout``) and extracted by ``make extract``. Figures in this table are from the extracted stack: ``signoff sim`` runs made on 2026-12-23 at the corner named, and the CI run that the README's table lists.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ The pass stack is drawn by ``layout/pass_stack.tcl`` (``make layout``) and extra
    * - Matching of the drawn pass devices, ladder and grading capacitors.
      - Sharing
      - P1 to P3 in four units each, P1 P2 P3 P3 P2 P1 over P3 P2 P1 P1 P2 P3, one n-well a unit; the ladder RL1 RL2 RL3 RL3 RL2 RL1 and the gate-bias string in 100 um units mirrored about its middle, each with a dummy at each end; CT1 to CT3 in eight 19.6 um units, D CT1 CT2 CT3 CT1 CT1 CT3 CT2 CT1 D. Project rows step_share_mismatch and stress_sweep_mismatch, 10 samples each, on the extracted stack.
-     - ``step``: ``share_error_pct`` 12.4% at slow_hot against 10%, open (the wiring's capacitance on T2 and T3, doc/failures.md); ``stress_sweep``: 2.713 V at slow_cold.
+     - ``step``: ``share_error_pct`` 12.4% at slow_hot on the first drawn stack (the wiring's capacitance on T2 and T3, doc/failures.md); with the taps shortened and a fifth CT1 unit 3.7 to 6.8% over the corners and 6.4 to 7.5% over 10 samples at slow_hot; ``stress_sweep``: 2.666 to 2.713 V, and 2.703 to 2.721 V over 10 samples at slow_cold (CI run).
    * - A layout slip that the schematic cannot show.
      - Fault coverage
      - ``tests/faults/selector_wrong_well.patch`` draws the well selector W2A with its body on W1; the fault entry of ``signoff/pass_stack.toml`` expects ``lvs`` to fail. ``tests/faults/ladder_segment_long.patch`` now lengthens RL2 in the schematic and the layout alike, so that LVS still matches and ``stress_sweep`` on the extracted stack catches it.

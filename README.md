@@ -31,41 +31,53 @@ Tying TRIM0 to VSS raises the trip by one step of about 40 mV, tying TRIM1 lower
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists of the six leaf blocks under the hand-written top level), from `signoff run signoff/milldam_guard.toml` inside `.ci/run` on a clean clone of commit b9a54d8, 2026-12-23, at the four corners (tt, slow_hot, slow_cold, fast_hot), with 10 mismatch samples where a row names them. "Worst" is the worst value over the corners the row covers. Nothing here is from an extracted layout, since none is drawn yet. That CI run took 575 s of wall time on 8 cores.
+Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit f067211, 2026-12-23, at the four corners (tt, slow_hot, slow_cold, fast_hot), with 10 mismatch samples where a row names them. "Worst" is the worst value over the corners the row covers. The pass stack is the **extracted** layout (Magic, capacitance only, fingers and resistor bars merged by `make extract`); ctl_clamp, bias, divider, comparator and gate_driver are **schematics**. The whole CI run took 17 min 28 s of wall time on 8 cores.
 
-| Row | Limit | Worst (schematic) | Where | Status |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical, function | 1 | 1 at every corner | all | met |
-| drop at 3.0 V, 10 mA | at most 200 mV (stretch 120) | 100.8 mV | slow_hot | met, stretch met |
-| stress_sweep: 0 to 8 V | at most 3.0 V | 2.713 V | slow_cold | met |
-| stress_reverse: -5 V, rail at 0 V and 3.3 V | at most 3.0 V | 2.853 V | slow_hot | met |
-| stress_step: supply to 8 V in 10 us | at most 3.0 V | 2.731 V | fast_hot | met |
+| drop at 3.0 V, 10 mA | at most 200 mV (stretch 120) | 100.8 mV (extracted) | slow_hot | met, stretch met |
+| stress_sweep: 0 to 8 V | at most 3.0 V | 2.713 V (extracted) | slow_cold | met |
+| stress_reverse: -5 V, rail at 0 V and 3.3 V | at most 3.0 V | 2.853 V (extracted) | slow_hot | met |
+| stress_step: supply to 8 V in 10 us | at most 3.0 V | 2.713 V (extracted) | slow_cold | met |
 | reverse_current_rail0 | at most 1.0 mA (stretch 0.3) | 0.306 mA | fast_hot | met; stretch missed at fast_hot only |
 | reverse_current_rail33 | at most 1.0 mA (stretch 0.3) | 0.381 mA | fast_hot | met; stretch missed at fast_hot only |
 | trip_rise | 3.72 to 3.92 V | 3.814 to 3.824 V | all | met |
 | trip_rise_mismatch, 10 samples | 3.72 to 3.92 V | 3.802 to 3.839 V | slow_cold | met |
-| hysteresis | 50 to 100 mV | 74.3 to 79.8 mV | all | met |
+| hysteresis | 50 to 100 mV | 74.3 to 79.9 mV | all | met |
 | hysteresis_mismatch, 10 samples | 50 to 100 mV | 73.7 to 81.1 mV | slow_cold | met |
-| rail_peak in the step | at most 4.1 V | 3.840 V | slow_cold | met |
-| powerup_fast rail and FLAG | at most 20 us | 0 us, 0 us | all | met |
+| rail_peak in the step | at most 4.1 V | 3.874 V | slow_cold | met |
+| powerup_fast rail and FLAG | at most 20 us | 0.017 us, 0 us | tt, all | met |
 | powerup_slow rail and FLAG | at most 20 us | 0 us, 0 us | all | met |
 | control_current | at most 40 uA at tt | 32.7 uA | tt | met |
 | bias_startup | 1 | 1 | all | met |
 | model_trip, model_bench, model_reset | | not built | | open |
-| hotplug_stress, hotplug_rail_peak (project) | at most 3.0 V, 4.1 V | 2.811 V, 3.783 V | fast_hot | met |
+| stack_drop (`signoff/pass_stack.toml`, the drawn stack alone) | at most 200 mV | 100.9 mV (extracted) | slow_hot | met |
+| pass_stack DRC, LVS | zero errors, match | 0 errors; 120 devices and 12 ports match | | met |
+| hotplug_stress, hotplug_rail_peak (project) | at most 3.0 V, 4.1 V | 2.819 V, 3.797 V | slow_cold, fast_hot | met |
 | hotplug_con_toggles, powerup_slow_con_toggles (project) | at most 1 | 1 | all | met |
-| step_noload_stress, step_noload_rail_peak (project) | at most 3.0 V, 4.1 V | 2.713 V, 3.926 V | slow_cold | met |
-| step_share (project) | at most 10% | 6.6% | slow_hot | met |
-| backfeed_current, backfeed_stress (project) | at most 1.0 mA, 3.0 V | 0.107 mA, 2.326 V | fast_hot, slow_cold | met |
-| release_stress, release_rail (project) | at most 3.0 V, 20 us | 2.840 V, 2.94 us | slow_cold | met |
+| step_noload_stress, step_noload_rail_peak (project) | at most 3.0 V, 4.1 V | 2.713 V, 3.967 V | slow_cold | met |
+| step_share (project) | at most 10% | 6.8% (extracted) | slow_hot | met |
+| step_share_mismatch, 10 samples (project) | at most 10% | 6.4 to 7.5% (extracted) | slow_hot | met |
+| stress_sweep_mismatch, 10 samples (project) | at most 3.0 V | 2.703 to 2.721 V (extracted) | slow_cold | met |
+| backfeed_current, backfeed_stress (project) | at most 1.0 mA, 3.0 V | 0.107 mA, 2.345 V | fast_hot, slow_cold | met |
+| release_stress, release_rail (project) | at most 3.0 V, 20 us | 2.845 V, 3.00 us | slow_cold | met |
 | trim0_shift, trim1_shift, trim_both_shift (project) | 20 to 60, -100 to -60, -60 to -20 mV | 34.4 to 37.4, -78.1 to -74.8, -43.0 to -42.5 mV | all | met |
-| powerdown_completes, powerdown_stress (project) | 1, at most 3.0 V | 1, 2.373 V | slow_cold | met |
-| dip_completes, dip_stress, dip_rail, dip_flag (project) | 1, 3.0 V, 20 us, 20 us | 1, 2.531 V, 2.39 us, 0 us | tt, slow_cold | met |
+| powerdown_completes, powerdown_stress (project) | 1, at most 3.0 V | 1, 2.367 V | slow_cold | met |
+| dip_completes, dip_stress, dip_rail, dip_flag (project) | 1, 3.0 V, 20 us, 20 us | 1, 2.504 V, 2.46 us, 0 us | tt, slow_cold | met |
 | comparator_delay (project) | at most 150 ns | 46.3 ns | slow_cold | met |
-| step, release, hotplug, reverse stress under mismatch, 10 samples (project) | at most 3.0 V | 2.758, 2.856, 2.825, 2.957 V | fast_hot, slow_cold, fast_hot, slow_hot | met |
-| reverse_fall_stress, reverse_fall_current (project, stand-in) | at most 3.0 V, 1.0 mA | 2.382 V, 0.08 uA | slow_cold | met |
-| reverse_fall_held_stress (project, stand-in) | at most 3.0 V | 3.065 V | slow_cold | missed, open |
+| step, release, hotplug, reverse stress under mismatch, 10 samples (project) | at most 3.0 V | 2.731, 2.858, 2.844, 2.871 V (extracted) | fast_hot, slow_cold, slow_cold, slow_hot | met |
+| reverse_fall_stress, reverse_fall_current (project, stand-in) | at most 3.0 V, 1.0 mA | 2.381 V, 0.06 uA | slow_cold | met |
+| reverse_fall_held_stress (project, stand-in) | at most 3.0 V | 3.014 V (extracted) | slow_cold | missed, open |
 | reverse_fall_held_current (project, stand-in) | at most 1.0 mA | 0.106 mA | fast_hot | met |
+
+Every device-voltage figure covers every sg13_hv device of the extracted stack and of the control blocks' schematics. The schematic's figures before the layout (commit b9a54d8) are in doc/design_review.rst; the drawn stack moved the step's share error from 6.6 to 6.8% and the held-rail fall from 3.065 to 3.014 V, and the other figures by at most 41 mV (the rail peak of the step with no load, 3.926 to 3.967 V).
+
+## The drawn pass stack
+
+![pass_stack layout](doc/pass_stack.png)
+
+`layout/pass_stack.tcl` draws the stack from the kit's Magic device generators: P1 to P3 in four units each in common centroid (P1 P2 P3 P3 P2 P1 over P3 P2 P1 P1 P2 P3), each unit in an n-well of its own, the selectors, clamps and pull-downs in a PMOS and an NMOS row, the long resistors as straight bars in series, the gate-bias string and share ladder interdigitated with a dummy at each end, and the grading capacitors in nine equal MIM units with a dummy at each end. Its bounding box is 666 x 486 um, 323,772 um2 (`pass_stack.area_um2` in the CI run); the plot above is made by `make plot` from `build/layout/pass_stack.gds`. Every bench of `signoff/milldam_guard.toml` simulates its extracted netlist; `signoff/pass_stack.toml` judges the block alone (DRC, LVS, extraction and stack_drop) and plants a layout fault, a selector drawn on the wrong well, which LVS catches.
 
 The pin ramps below 0 V that the specification names (0 to -5 V in 10 us, from the on state with the rail loaded or held at 3.3 V, and back) do not run in ngspice 45 (doc/failures.md). The rows reverse_fall and reverse_fall_held stand in for them: the same fall from the on state, stopped at 0 V. The reverse rows judge the -5 V state, and powerup_fast the recovery. The fall with the rail held at 3.3 V still puts 3.07 V on a clamp device at slow_cold. These items, and everything else that is open, are listed in `signoff/pending`, which CI prints.
 
@@ -110,7 +122,7 @@ The crossing corners live in `crossings/milldam_guard.crossings.toml`, which inc
 | `xschem/` | the six leaf blocks as xschem schematics: pass_stack, gate_driver, ctl_clamp, bias, divider, comparator |
 | `layout/pass_stack.tcl` | the Magic Tcl script that draws the pass stack from the kit's device generators (`make layout`) |
 | `spice/milldam_guard.spice` | the top level, with the n-well diodes of the drawn wells and the estimated wire loads of the nets outside the stack |
-| `benches/` | one ngspice deck for each row of the specification and of the project's own rows, and one for each leaf block alone with its neighbours as loads (stack_drop, driver_delay, clamp_vctl, bias_unit, divider_ratio, comparator_delay) |
+| `benches/` | one ngspice deck for each row of the specification and of the project's own rows, and one for each leaf block alone with its neighbours as loads (stack_drop, driver_delay, clamp_vctl, bias_unit, divider_ratio, comparator_delay); `stack_block.sp` is the drawn stack alone for `signoff/pass_stack.toml`, its controls fed through source impedances |
 | `crossings/` | the configuration with the crossing corners, for `make crossings` |
 | `scripts/vmax.tcl` | the largest \|Vgs\|, \|Vds\| and \|Vgd\| of every sg13_hv device over a run |
 | `scripts/crossings.tcl` | runs the block benches at the crossing corners and writes doc/crossings.md |
@@ -118,7 +130,7 @@ The crossing corners live in `crossings/milldam_guard.crossings.toml`, which inc
 | `scripts/reduce_caps.tcl` | combines the extraction's parasitic capacitors per pair of nets, and moves coupling below 0.1 fF to VSS |
 | `scripts/plot_layout.tcl` | draws a GDS's top cell to a PNG in Magic (`make plot`) |
 | `signoff/` | the configurations (`milldam_guard.toml`, the whole circuit, kind models; `pass_stack.toml`, the drawn stack alone, kind analog), the locked limits and the list of open items |
-| `tests/` | the worst-device-voltage script's tests and cases, and `tests/faults/`, the planted faults that `signoff run` applies to a copy |
+| `tests/` | the worst-device-voltage script's tests and cases, and `tests/faults/`, the planted faults that `signoff run` applies to a copy (a share-ladder segment drawn long, caught by stress_sweep at 3.94 V; a selector on the wrong well, caught by LVS) |
 | `doc/` | the design review, the design failures met and their fixes, the block benches at the crossing corners |
 
 ## Simulation settings
