@@ -4,8 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set script [file join [file dirname $here] scripts merge_fingers.tcl]
 set cases [file join $here cases merge_fingers]
 set tclsh [info nameofexecutable]
-set passed 0
-set failed 0
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 # The header the script writes: 12 comment lines.
 set header_lines 12
@@ -71,18 +70,6 @@ proc expect_failure {result fragment} {
     }
 }
 
-# Run one test and report it on one line.
-proc test {name body} {
-    global passed failed
-    if {[catch {uplevel 1 $body} message]} {
-        puts "fail: $name: [string map {\n " | "} $message]"
-        incr failed
-    } else {
-        puts "pass: $name"
-        incr passed
-    }
-    flush stdout
-}
 
 # fingers.spice: X0 to X3 (gate "gate") form one group, X4 and X6 (gate
 # "boost", X6 over two lines) another, X7 stays alone; 7 MOS in, 3 out.
@@ -260,5 +247,4 @@ test "a failed run removes an old output" {
 
 # Remove the scratch folder and report.
 file delete -force $scratch
-puts "test_merge_fingers: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report test_merge_fingers

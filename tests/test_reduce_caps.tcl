@@ -9,9 +9,11 @@ set scratch [file join $temporary reduce-caps-tests-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-# Report one case.
+source [file join $here harness.tcl]
+
+# Report one case: a test whose body fails unless ok is true.
 proc check {name ok {detail ""}} {
-    puts [expr {$ok ? "pass: $name" : "fail: $name $detail"}]
+    test $name [list if !$ok [list error "got $detail"]]
 }
 
 # Run the script; return its exit code and the output's C lines as {net net value}.
@@ -62,3 +64,4 @@ lassign [reduce [file join $cases missing.spice]] code caps other
 check "a missing input is an error" [expr {$code != 0}]
 
 file delete -force $scratch
+report test_reduce_caps

@@ -4,8 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set script [file join [file dirname $here] scripts vmax.tcl]
 set cases [file join $here cases vmax]
 set tclsh [info nameofexecutable]
-set passed 0
-set failed 0
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 # Make a scratch folder for raw files; it is removed at the end.
 set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
@@ -105,18 +104,6 @@ proc expect_failure {result {fragment ""}} {
     }
 }
 
-# Run one test and report it on one line.
-proc test {name body} {
-    global passed failed
-    if {[catch {uplevel 1 $body} message]} {
-        puts "fail: $name: [string map {\n " | "} $message]"
-        incr failed
-    } else {
-        puts "pass: $name"
-        incr passed
-    }
-    flush stdout
-}
 
 # Nodes of two_level.sp: XDUT.XS1.XM1 (pmos) d=vpin g=vctl s=xdut.xs1.mid
 # b=xdut.nwell; XDUT.XS1.XM2 (nmos) d=xdut.xs1.mid g=vctl s=0 b=0. The
@@ -359,5 +346,4 @@ test "low-voltage device fails" {
 
 # Remove the scratch folder and report.
 file delete -force $scratch
-puts "test_vmax: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report test_vmax
