@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/milldam_guard.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout extract plot lint test sim signoff crossings clean
+.PHONY: all netlist layout extract plot plots lint test sim signoff crossings clean
 
 all: netlist layout extract
 
@@ -44,6 +44,10 @@ plot: doc/pass_stack.png
 doc/pass_stack.png: build/layout/pass_stack.gds scripts/plot_layout.tcl
 	LAYOUT_GDS=$< LAYOUT_TOP=pass_stack LAYOUT_PNG=$@ LAYOUT_TITLE='milldam-guard pass stack' \
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/plot_layout.tcl </dev/null
+
+# draw the datasheet's plots from fresh simulations, and the layout (needs ImageMagick, netpbm)
+plots: plot
+	tclsh scripts/plots.tcl
 
 # lint the real-number model
 lint:

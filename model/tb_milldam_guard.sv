@@ -39,8 +39,8 @@ module tb_milldam_guard;
         checks++;
         if (!ok) begin
             failures++;
-            if (failures <= 20) $display("fail at %0t ns: %s (pin %0.3f V, rail %0.3f V, FLAG %b)",
-                                         $time, what, vpin, vrail, flag);
+            if (failures <= 20) $display("fail at %0.1f us: %s (pin %0.3f V, rail %0.3f V, FLAG %b)",
+                                         $realtime / 1000.0, what, vpin, vrail, flag);
         end
     endtask
 
