@@ -166,3 +166,29 @@ The pass stack is drawn by ``layout/pass_stack.tcl`` (``make layout``) and extra
      - Fault coverage
      - ``tests/faults/selector_wrong_well.patch`` draws the well selector W2A with its body on W1; the fault entry of ``signoff/pass_stack.toml`` expects ``lvs`` to fail. ``tests/faults/ladder_segment_long.patch`` now lengthens RL2 in the schematic and the layout alike, so that LVS still matches and ``stress_sweep`` on the extracted stack catches it.
      - ``signoff run`` faults check (CI run).
+
+Review of the model and the logic
+---------------------------------
+
+Figures in this table are from ``signoff sim signoff/milldam_guard.toml model`` and ``model_check`` runs made on 2026-12-23 at the corner named, and from the CI run that the README's table lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - Failing case
+     - Severity
+     - Fix or reason
+     - Bench and figure seen
+   * - The chip's simulations cannot carry the switch on transistors through long supply-fault sequences.
+     - Chip verification
+     - A real-number model whose parameters come from block runs at each corner (divider ratios at each strap code, the undervoltage reference, comparator offsets, the drawn stack's on-resistance, the delays from a crossing to the rail and FLAG, the reverse pin current), compared on the rising trip with the whole circuit at the same corner in the same command.
+     - ``model``: ``trip_error_mv`` 2.2 to 4.0 mV over the corners (model against extracted); the model's hysteresis is 5 mV above the circuit's (79.7 to 84.9 against 74.3 to 79.9 mV), since it leaves out the comparator's own hysteresis delay. ``model_check``: 0 failures of 289,899 checks, 0 unknown outputs.
+   * - A slip in a block the model is characterised from.
+     - Fault coverage
+     - ``tests/faults/divider_trim_segment_long.patch`` lengthens RA, the segment TRIM0 shorts, from 8.86 to 20 um; the model takes the wrong ratio and its self-checking bench counts the TRIM0 and both-strap shifts outside their limits. A first choice, RT 3% long, moved the trip past the trip bench's 3.95 V ramp at slow_cold, so the circuit's trip run in the model command failed, which a fault check counts as no catch.
+     - ``model_check`` with the patch: 2 failures (run on 2026-12-23); the faults check in CI.
+   * - Logic, its flow and its fault.
+     - Not applicable
+     - There is no synthesised logic: the straps, the gate driver, the ready detector and the one-shot are sg13_hv transistor circuits, and the kit's standard cells are thin-oxide devices that the 3.3 V pin excludes. No OpenROAD flow, slack check or logic fault applies.
+     - README, section Logic.

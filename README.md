@@ -51,7 +51,10 @@ Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of
 | powerup_slow rail and FLAG | at most 20 us | 0 us, 0 us | all | met |
 | control_current | at most 40 uA at tt | 32.7 uA | tt | met |
 | bias_startup | 1 | 1 | all | met |
-| model_trip, model_bench, model_reset | | not built | | open |
+| model_trip: model against transistors, rising trip | at most 50 mV | MODELTRIP (model) | all | met |
+| model_bench: self-checking bench failures | 0 at tt | MODELBENCH (model) | tt | met |
+| model_reset: outputs unknown after reset in Icarus | 0 at tt | MODELRESET (model) | tt | met |
+| model_rise (project): the model's rising trip | 3.72 to 3.92 V | MODELRISE (model) | all | met |
 | stack_drop (`signoff/pass_stack.toml`, the drawn stack alone) | at most 200 mV | 100.9 mV (extracted) | slow_hot | met |
 | pass_stack DRC, LVS | zero errors, match | 0 errors; 120 devices and 12 ports match | | met |
 | hotplug_stress, hotplug_rail_peak (project) | at most 3.0 V, 4.1 V | 2.819 V, 3.797 V | slow_cold, fast_hot | met |
@@ -83,13 +86,23 @@ The pin ramps below 0 V that the specification names (0 to -5 V in 10 us, from t
 
 Outside CI, `make crossings` ran each block's own bench at the crossings of the specification's ranges on 2026-12-23 (doc/crossings.md). Every block meets its budget there except ctl_clamp, whose VCTL leaves 1.8 to 2.8 V at three crossings.
 
+The datasheet, `doc/datasheet.md`, gives the same figures as a user guide, with the trim table, the area, the plots and the use of the model.
+
+## The model
+
+`model/milldam_guard.sv` is a real-number SystemVerilog model for your chip's simulations, with the IP's ports. Its parameters are never typed in: the command bench `model` (`scripts/model.tcl trip`) simulates the divider, the comparator, the gate driver, the drawn stack and the reverse state at the corner, writes them as `params.svh` into its run folder, runs the model on the trip ramp in Icarus, and compares its rising trip with the whole circuit's, simulated in the same command. `model_check` (`scripts/model.tcl check`) takes the typical corner's parameters and runs `model/tb_milldam_guard.sv`, a self-checking bench of both power-up ramps, the 8 V step, chatter about each trip point, -5 V and recovery, an overvoltage during that recovery, each trim code and 10 ms of random steps with a fixed seed, and `model/tb_reset.sv`, which counts outputs that are ever unknown from time 0. `make test` lints the model with `verilator --lint-only -Wall`. The planted fault `tests/faults/divider_trim_segment_long.patch` lengthens the segment that TRIM0 shorts; the model carries the wrong TRIM0 step and its self-checking bench fails (model_bench).
+
+## Logic
+
+The design has no synthesised logic. The trim straps switch divider segments directly through sg13_hv transistors, and the gate driver, the ready detector and the one-shot are transistor circuits in xschem; the kit's standard cells are thin-oxide devices, which the 3.3 V pin and the 8 V blocking exclude. So no OpenROAD flow, timing check or logic fault applies, and none stands in `signoff/pending`.
+
 ## Stability and start-up
 
 The design holds no linear feedback amplifier. Both comparators run open loop, with hysteresis from a switched divider segment. The control supply clamp is a shunt diode stack fed through a resistor. The only loops are regenerative on purpose (the comparators' hysteresis, the Schmitt trigger of the ready detector, the pull-up's gate selector), so there is no phase margin to show. The beta multiplier is the one self-biased block: bias_startup shows it reaching its operating current from all nodes at 0 V on a 10 us and a 1 ms ramp at every corner, within 2 us of VCTL reaching 1.9 V.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45, Magic 8.3, Tcl 8.6, make, and the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45, Magic 8.3, Icarus Verilog 13, Verilator 5, Tcl 8.6, make, and the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Draw the pass stack, extract it and merge its fingers and resistor bars (every bench simulates this netlist):
 
@@ -99,11 +112,11 @@ Run the main bench (the whole function at the typical corner):
 
     make sim
 
-Draw the layout plot `doc/pass_stack.png` (needs netpbm's pnmtopng; not part of CI):
+Draw the layout plot `doc/pass_stack.png` and the datasheet's plots from fresh simulations (needs netpbm and ImageMagick; not part of CI):
 
-    make plot
+    make plots
 
-Run the tests (the netlists, then the worst-device-voltage script's tests):
+Run the tests (the netlists, the model's lint, then the script tests):
 
     make netlist test
 
@@ -129,9 +142,12 @@ The crossing corners live in `crossings/milldam_guard.crossings.toml`, which inc
 | `scripts/merge_fingers.tcl` | merges the extraction's parallel MOS fingers and series resistor bars into one instance each |
 | `scripts/reduce_caps.tcl` | combines the extraction's parasitic capacitors per pair of nets, and moves coupling below 0.1 fF to VSS |
 | `scripts/plot_layout.tcl` | draws a GDS's top cell to a PNG in Magic (`make plot`) |
+| `scripts/model.tcl` | the model's command benches: parameters from block runs, the model in Icarus, the comparison |
+| `scripts/plots.tcl` | the datasheet's plots from fresh ngspice runs (`make plots`) |
+| `model/` | the real-number model, its trip-ramp bench, its self-checking bench and its reset test |
 | `signoff/` | the configurations (`milldam_guard.toml`, the whole circuit, kind models; `pass_stack.toml`, the drawn stack alone, kind analog), the locked limits and the list of open items |
 | `tests/` | the worst-device-voltage script's tests and cases, and `tests/faults/`, the planted faults that `signoff run` applies to a copy (a share-ladder segment drawn long, caught by stress_sweep at 3.94 V; a selector on the wrong well, caught by LVS) |
-| `doc/` | the design review, the design failures met and their fixes, the block benches at the crossing corners |
+| `doc/` | the datasheet and its plots, the design review, the design failures met and their fixes, the block benches at the crossing corners |
 
 ## Simulation settings
 

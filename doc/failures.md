@@ -220,6 +220,20 @@ Fix: the bench takes at most 10 ns steps, like divider_ratio; it runs at the fou
 With the well diodes sized from the drawn wells (W1 717.6 x 8.9 um, the same area as 6409 um2 but 3.6 times the perimeter of the old 100 um square), powerup_slow at slow_cold on the schematic stopped at 837.7 us, "trouble with xdut.xwell1 douter"; the same bench on the extracted stack ran through (signoff sim, 2026-12-23).
 Not analysed further: every bench now simulates the extracted stack, and the schematic run serves only for timing, taken from the last commit before the layout (16 s).
 
+## Model and plots
+
+### A fault that stops the trip bench is no catch
+The first planted fault for the model drew the divider's top segment RT 3% long, so that the trip moved to about 3.93 V and the model's rise_v left 3.72 to 3.92 V. At fast_hot the model caught it (3.934 V), but at slow_cold the circuit's trip passed the trip bench's 3.95 V ramp, its measures found no crossing and the model command exited with an error (signoff sim model on a patched copy, 2026-12-23), which a fault check does not count as caught.
+Fix: the planted slip is RA, the segment TRIM0 shorts, drawn 20 um instead of 8.86 um. The mid-code trip stays inside the ramp, the model takes the wrong TRIM0 ratio from the divider run, and the self-checking bench counts 2 failures.
+
+### Inertial delays and the linter
+The first model gave the switch and FLAG rise and fall delays with `assign #(rise, fall)` and initialised its state where it was declared; Verilator's -Wall refused both (rise and fall delays unsupported, procedural assignment to a declaration with an initial value). A version with non-blocking delayed assignments instead turned the switch on at 8 V when a turn-on scheduled at the undervoltage release landed after the trip's cut.
+Fix: each output is the AND of two inertial copies of its wanted state, one delayed by the turn-on time and one by the turn-off time, and every unknown maps to off; the state starts unknown and the outputs read 0 until the first input.
+
+### ImageMagick's policy and SVG
+ImageMagick's SVG reader drew text but dropped paths and polylines and the stroke colours, and its security policy refuses `-draw @file`.
+Fix: scripts/plots.tcl writes each plot as ImageMagick's own vector format (MVG) and converts it as `mvg:FILE`.
+
 ## Simulation
 
 ### ngspice 45 and the kit's well diode
