@@ -31,7 +31,7 @@ Tying TRIM0 to VSS raises the trip by one step of about 40 mV, tying TRIM1 lower
 
 ## Results
 
-Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit f067211, 2026-12-23, at the four corners (tt, slow_hot, slow_cold, fast_hot), with 10 mismatch samples where a row names them. "Worst" is the worst value over the corners the row covers. The pass stack is the **extracted** layout (Magic, capacitance only, fingers and resistor bars merged by `make extract`); ctl_clamp, bias, divider, comparator and gate_driver are **schematics**. The whole CI run took 17 min 28 s of wall time on 8 cores.
+Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit b3f195d, 2026-12-23, at the four corners (tt, slow_hot, slow_cold, fast_hot), with 10 mismatch samples where a row names them. "Worst" is the worst value over the corners the row covers. The pass stack is the **extracted** layout (Magic, capacitance only, fingers and resistor bars merged by `make extract`); ctl_clamp, bias, divider, comparator and gate_driver are **schematics**. The whole CI run took 20 min 55 s of wall time on 8 cores. The model rows are the real-number model's (**model**), with its parameters from block runs of the same netlists at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -51,10 +51,10 @@ Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of
 | powerup_slow rail and FLAG | at most 20 us | 0 us, 0 us | all | met |
 | control_current | at most 40 uA at tt | 32.7 uA | tt | met |
 | bias_startup | 1 | 1 | all | met |
-| model_trip: model against transistors, rising trip | at most 50 mV | MODELTRIP (model) | all | met |
-| model_bench: self-checking bench failures | 0 at tt | MODELBENCH (model) | tt | met |
-| model_reset: outputs unknown after reset in Icarus | 0 at tt | MODELRESET (model) | tt | met |
-| model_rise (project): the model's rising trip | 3.72 to 3.92 V | MODELRISE (model) | all | met |
+| model_trip: model against transistors, rising trip | at most 50 mV | 2.2 to 4.0 mV (model against extracted) | all | met |
+| model_bench: self-checking bench failures | 0 at tt | 0 of 289,899 checks (model) | tt | met |
+| model_reset: outputs unknown after reset in Icarus | 0 at tt | 0 (model) | tt | met |
+| model_rise (project): the model's rising trip | 3.72 to 3.92 V | 3.816 to 3.827 V (model) | all | met |
 | stack_drop (`signoff/pass_stack.toml`, the drawn stack alone) | at most 200 mV | 100.9 mV (extracted) | slow_hot | met |
 | pass_stack DRC, LVS | zero errors, match | 0 errors; 120 devices and 12 ports match | | met |
 | hotplug_stress, hotplug_rail_peak (project) | at most 3.0 V, 4.1 V | 2.819 V, 3.797 V | slow_cold, fast_hot | met |
@@ -90,7 +90,7 @@ The datasheet, `doc/datasheet.md`, gives the same figures as a user guide, with 
 
 ## The model
 
-`model/milldam_guard.sv` is a real-number SystemVerilog model for your chip's simulations, with the IP's ports. Its parameters are never typed in: the command bench `model` (`scripts/model.tcl trip`) simulates the divider, the comparator, the gate driver, the drawn stack and the reverse state at the corner, writes them as `params.svh` into its run folder, runs the model on the trip ramp in Icarus, and compares its rising trip with the whole circuit's, simulated in the same command. `model_check` (`scripts/model.tcl check`) takes the typical corner's parameters and runs `model/tb_milldam_guard.sv`, a self-checking bench of both power-up ramps, the 8 V step, chatter about each trip point, -5 V and recovery, an overvoltage during that recovery, each trim code and 10 ms of random steps with a fixed seed, and `model/tb_reset.sv`, which counts outputs that are ever unknown from time 0. `make test` lints the model with `verilator --lint-only -Wall`. The planted fault `tests/faults/divider_trim_segment_long.patch` lengthens the segment that TRIM0 shorts; the model carries the wrong TRIM0 step and its self-checking bench fails (model_bench).
+`model/milldam_guard.sv` is a real-number SystemVerilog model for your chip's simulations, with the IP's ports. Its parameters are never typed in: the command bench `model` (`scripts/model.tcl trip`) simulates the divider, the comparator, the gate driver, the drawn stack and the reverse state at the corner, writes them as `params.svh` into its run folder, runs the model on the trip ramp in Icarus, and compares its rising trip with the whole circuit's, simulated in the same command. `model_check` (`scripts/model.tcl check`) takes the typical corner's parameters and runs `model/tb_milldam_guard.sv`, a self-checking bench of both power-up ramps, the 8 V step, chatter about each trip point, -5 V and recovery, an overvoltage during that recovery, each trim code and 10 ms of random steps with a fixed seed, and `model/tb_reset.sv`, which counts outputs that are ever unknown from time 0. `make test` lints the model with `verilator --lint-only -Wall`. The planted fault `tests/faults/divider_trim_segment_long.patch` lengthens the segment that TRIM0 shorts; the model carries the wrong TRIM0 step and its self-checking bench fails (model_bench: 2 failures in the CI run).
 
 ## Logic
 

@@ -3,9 +3,9 @@
 milldam-guard is a supply protection switch for a power-management chip on IHP SG13G2. You place it between an external supply pin and your chip's internal rail. It passes 3.0 to 3.6 V at 10 mA with about 0.1 V of drop, blocks the pin above its trip of 3.82 V and up to 8 V, blocks a reverse supply down to -5 V, and raises FLAG while it blocks an overvoltage. It uses only sg13_hv devices, the kit's rhigh and rppd resistors, cap_cmim and the kit's well diodes, and has no synthesised logic.
 
 Each figure here says where it comes from:
-- **extracted**: the drawn pass stack's extracted netlist with the other blocks' schematics, from the CI run of commit f067211 (2026-12-23) unless another run is named;
+- **extracted**: the drawn pass stack's extracted netlist with the other blocks' schematics, from the CI run of commit b3f195d (2026-12-23) unless another run is named;
 - **schematic**: every block a schematic, from the CI run of commit b9a54d8 (2026-12-23);
-- **model**: the real-number model with its parameters from block runs at the corner (`signoff sim signoff/milldam_guard.toml model` at each corner, 2026-12-23, on commit 35425ed, whose circuit is that of the CI run).
+- **model**: the real-number model with its parameters from block runs at the corner, from the same CI run (rising trip and its error) and from `signoff sim signoff/milldam_guard.toml model` at each corner on commit 35425ed, whose circuit is that of the CI run (hysteresis).
 
 The corners are tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C, wcs passives), slow_cold (ss, 3.0 V, -40 C, wcs) and fast_hot (ff, 3.6 V, 125 C, bcs); mismatch rows take 10 fixed-seed samples.
 
