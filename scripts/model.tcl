@@ -29,10 +29,8 @@ if {$mode ni {trip check}} { puts stderr "usage: tclsh scripts/model.tcl trip|ch
 proc fail {msg} { puts stderr "model: $msg"; exit 1 }
 
 # Load the kit's compact models in every ngspice run of this folder.
-set f [open [file join $dir .spiceinit] w]
-puts $f "set num_threads=1\nset ng_nomodcheck"
-foreach o [lsort [glob -nocomplain $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi]] { puts $f "osdi $o" }
-close $f
+source [file join $root scripts kit.tcl]
+write_spiceinit $dir
 
 # Write a deck from a bench: its title, the corner's header and cells, its body with the
 # project's includes made absolute, and extra control lines after the line that matches.
@@ -63,10 +61,7 @@ proc run {name want} {
     if {$code || [regexp -nocase {timestep too small|simulation\(s\) aborted|error} $text]} {
         fail "$name.sp failed; see $log"
     }
-    set figs {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} { dict set figs $k $v }
-    }
+    set figs [figures $text]
     foreach k $want {
         if {![dict exists $figs $k] || ![string is double -strict [dict get $figs $k]]} {
             fail "$name.sp printed no $k; see $log"
@@ -141,15 +136,6 @@ proc icarus {name files} {
     if {[catch {exec vvp -n $out} text]} { fail "vvp $name: $text" }
     set f [open [file join $dir $name.log] w]; puts $f $text; close $f
     return $text
-}
-
-# Read "name = number" lines of a text.
-proc figures {text} {
-    set figs {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} { dict set figs $k $v }
-    }
-    return $figs
 }
 
 if {$mode eq "trip"} {

@@ -25,10 +25,8 @@ foreach f {build/netlist/gate_driver.spice build/extracted/pass_stack_merged.spi
 }
 
 # Load the kit's compact models in every run.
-set f [open [file join $work .spiceinit] w]
-puts $f "set num_threads=1\nset ng_nomodcheck"
-foreach o [lsort [glob -nocomplain $kit/osdi/*.osdi]] { puts $f "osdi $o" }
-close $f
+source [file join $root scripts kit.tcl]
+write_spiceinit $work
 
 # Corners of the specification: process, passives, supply, temperature.
 set corners {
