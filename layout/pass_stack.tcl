@@ -83,6 +83,14 @@ proc well {net x0 y0 x1 y1} {
     dict set wells $net [list [expr {$a0+$a}] [expr {$p0+$p}] [expr {$n0+1}]]
 }
 
+# Tap a device's guard ring at xr, y: a via, Metal2 out past the cell's left edge x0,
+# and a rise there.
+proc body {net x0 xr y} {
+    rect via1 [expr {$xr-0.15}] [expr {$y-0.15}] [expr {$xr+0.15}] [expr {$y+0.15}]
+    rect metal2 [expr {$x0-0.75}] [expr {$y-0.15}] [expr {$xr+0.15}] [expr {$y+0.15}]
+    term $net [expr {$x0-0.6}] $y 0.3 m2
+}
+
 # MOS device: generator, own guard ring (body), drain and source bars, gate row.
 # Gate contacts at both ends (a gate end without one loses its pSD enclosure); the kit
 # generator's own S/D and gate vias are off, so every Metal2 shape here is drawn by this script.
@@ -134,17 +142,12 @@ proc mos {name type wt l ng nets} {
     }
     # gate: via on the gate row above the first finger, Metal2 out to the right
     lassign [pin $name G] - yg
-    set xg [expr {$xd + ($xs - $xd)/2.0}]
-    if {$ng == 1} { set xg [expr {($xd + $xs)/2.0}] }
+    set xg [expr {($xd + $xs)/2.0}]
     rect via1 [expr {$xg-0.15}] [expr {$yg-0.105}] [expr {$xg+0.15}] [expr {$yg+0.105}]
     rect metal2 [expr {$xg-0.15}] [expr {$yg-0.15}] [expr {$x1+0.75}] [expr {$yg+0.15}]
     term $ngate [expr {$x1+0.6}] $yg 0.3 m2
-    # body: via on the ring's left side below the first drain pad, Metal2 out to the left
-    set xb [expr {$x0 + $ring}]
-    set yb [expr {$yc - 0.6}]
-    rect via1 [expr {$xb-0.15}] [expr {$yb-0.15}] [expr {$xb+0.15}] [expr {$yb+0.15}]
-    rect metal2 [expr {$x0-0.75}] [expr {$yb-0.15}] [expr {$xb+0.15}] [expr {$yb+0.15}]
-    term $nb [expr {$x0-0.6}] $yb 0.3 m2
+    # body: the ring's left side below the first drain pad
+    body $nb $x0 [expr {$x0 + $ring}] [expr {$yc - 0.6}]
     set X [expr {$x1 + $GAP}]
 }
 
@@ -176,11 +179,7 @@ proc res {name type l k nets {w 0.5}} {
         term $nb $xe $ya 0.3 m2
     }
     # body: the guard ring's left side to the substrate net
-    set yc [expr {($y0 + $y1)/2.0}]
-    set xr [expr {$x0 + 0.46}]
-    rect via1 [expr {$xr-0.15}] [expr {$yc-0.15}] [expr {$xr+0.15}] [expr {$yc+0.15}]
-    rect metal2 [expr {$x0-0.75}] [expr {$yc-0.15}] [expr {$xr+0.15}] [expr {$yc+0.15}]
-    term $nsub [expr {$x0-0.6}] $yc 0.3 m2
+    body $nsub $x0 [expr {$x0 + 0.46}] [expr {($y0 + $y1)/2.0}]
     # implant markers that Magic leaves out of the GDS: poly grown by 0.18 um
     set m 0.84
     set r [list [expr {$x0+$m}] [expr {$y0+$m}] [expr {$x1-$m}] [expr {$y1-$m}]]
@@ -280,7 +279,7 @@ foreach {name w l ng nets} {
 }
 set y [channel [rowtop]]
 
-# ---- row 3: NMOS pull-downs, K string diodes, rail discharge, hold followers ----
+# ---- row 3: NMOS pull-downs, K string diodes, rail discharge ----
 row $y
 foreach {name w l ng nets} {
     XKA 1 1 1 {K2 K2 K1 VSS}        XKB 1 1 1 {K3 K3 K2 VSS}

@@ -44,15 +44,7 @@ module tb_milldam_guard;
         end
     endtask
 
-    // Ramp the pin linearly to v1 in t_ns, in steps of at most 10 ns.
-    task automatic ramp(input real v1, input real t_ns);
-        real v0;
-        int  n;
-        v0 = vpin;
-        n = $rtoi(t_ns / 10.0);
-        if (n < 1) n = 1;
-        for (int i = 1; i <= n; i++) #(t_ns / n) vpin = v0 + (v1 - v0) * i / n;
-    endtask
+    `include "pin_ramp.svh"
 
     // Hold the pin for t_ns.
     task automatic hold(input real t_ns);
@@ -70,6 +62,17 @@ module tb_milldam_guard;
         end
         ramp(3.3, 10000);
         hold(20000);
+    endtask
+
+    // Chatter 20 mV about a trip point 50 times and check FLAG moves at most once.
+    task automatic chatter(input real hi, input real lo, input string what);
+        int e0;
+        e0 = edges;
+        for (int i = 0; i < 50; i++) begin
+            ramp(hi, 2000);
+            ramp(lo, 2000);
+        end
+        check(edges - e0 <= 1, what);
     endtask
 
     always @(flag) edges++;
@@ -95,7 +98,6 @@ module tb_milldam_guard;
 
     initial begin
         real v_mid, v_t0, v_t1, v_both;
-        int  e0;
 
         // power-up in 10 us and in 1 ms, each followed by operation
         ramp(3.3, 10000);
@@ -115,19 +117,9 @@ module tb_milldam_guard;
         // 20 mV of chatter about each trip point
         ramp(3.80, 20000);
         hold(20000);
-        e0 = edges;
-        for (int i = 0; i < 50; i++) begin
-            ramp(3.84, 2000);
-            ramp(3.82, 2000);
-        end
-        check(edges - e0 <= 1, "FLAG chatters about the rising trip");
+        chatter(3.84, 3.82, "FLAG chatters about the rising trip");
         ramp(3.76, 20000);
-        e0 = edges;
-        for (int i = 0; i < 50; i++) begin
-            ramp(3.75, 2000);
-            ramp(3.73, 2000);
-        end
-        check(edges - e0 <= 1, "FLAG chatters about the falling trip");
+        chatter(3.75, 3.73, "FLAG chatters about the falling trip");
         ramp(3.3, 20000);
         hold(40000);
 

@@ -19,16 +19,7 @@ module tb_trip;
         .VPIN(vpin), .VRAIL(vrail), .FLAG(flag), .TRIM0(1'bz), .TRIM1(1'bz), .VREF(vref)
     );
 
-    // ramp the pin linearly between corner points, in 10 ns steps
-    task automatic ramp(input real v1, input real t_ns);
-        real v0;
-        int  n;
-        v0 = vpin;
-        n = $rtoi(t_ns / 10.0);
-        for (int i = 1; i <= n; i++) begin
-            #10 vpin = v0 + (v1 - v0) * i / n;
-        end
-    endtask
+    `include "pin_ramp.svh"
 
     // read the pin at each FLAG edge
     always @(posedge flag) if (rise_v < 0.0) rise_v = vpin;

@@ -132,7 +132,7 @@ proc icarus {name files} {
     global root dir
     set out [file join $dir $name.vvp]
     set srcs [lmap x $files {file join $root model $x}]
-    if {[catch {exec iverilog -g2012 -I $dir -o $out {*}$srcs 2>@1} msg]} { fail "iverilog $name: $msg" }
+    if {[catch {exec iverilog -g2012 -I $dir -I [file join $root model] -o $out {*}$srcs 2>@1} msg]} { fail "iverilog $name: $msg" }
     if {[catch {exec vvp -n $out} text]} { fail "vvp $name: $text" }
     set f [open [file join $dir $name.log] w]; puts $f $text; close $f
     return $text
