@@ -57,8 +57,8 @@ lint:
 test: lint
 	tclsh tests/run.tcl
 
-# run the main bench at typical
-sim: netlist
+# run the main bench at typical, on the extracted stack it simulates
+sim: netlist extract
 	signoff sim $(CONFIG) function --corner tt
 
 # run the whole sign-off

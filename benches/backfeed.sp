@@ -1,5 +1,6 @@
 Back-feed: pin held at 0 V while the rail is held at 3.3 V
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * hold the pin at 0 V through 1 ohm, raise the rail to 3.3 V through 1 ohm

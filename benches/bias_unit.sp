@@ -1,6 +1,7 @@
 bias: unit current and start-up on a 10 us ramp of the pin
 
 .include benches/stack_gates.spice
+.include spice/well_junction.spice
 
 * ramp the pin through 1 ohm from all nodes at 0 V
 vsupply supply 0 pwl(0 0 10u {vdd} 40u {vdd})
@@ -10,8 +11,8 @@ rref refsource vref 10k
 
 * make the control supply
 xclamp vpin vctl 0 nw2 ctl_clamp
-xwellclamp nw2 0 ddnwpsub w=12e-6 l=12e-6
-xwellctl vctl 0 ddnwpsub w=45e-6 l=45e-6
+xwellclamp nw2 0 well_junction w=12e-6 l=12e-6
+xwellctl vctl 0 well_junction w=45e-6 l=45e-6
 
 * run the bias, with the control path and the pass stack's gates on VBN and VBP
 xbias vctl 0 vbn vbp bias

@@ -1,6 +1,7 @@
 ctl_clamp: VCTL at the corner supply, at 3.0 V and at 8 V on the pin
 
 .include benches/stack_gates.spice
+.include spice/well_junction.spice
 
 * drive the pin through 1 ohm: the supply, then 3.0 V, then 8 V
 vsupply supply 0 pwl(0 0 10u {vdd} 30u {vdd} 32u 3.0 50u 3.0 60u 8 80u 8)
@@ -10,8 +11,8 @@ rref refsource vref 10k
 
 * make the control supply
 xclamp vpin vctl 0 nw2 ctl_clamp
-xwellclamp nw2 0 ddnwpsub w=12e-6 l=12e-6
-xwellctl vctl 0 ddnwpsub w=45e-6 l=45e-6
+xwellclamp nw2 0 well_junction w=12e-6 l=12e-6
+xwellctl vctl 0 well_junction w=45e-6 l=45e-6
 
 * load VCTL with the control path and the pass stack's gates
 xbias vctl 0 vbn vbp bias

@@ -1,6 +1,7 @@
 comparator: offset against VREF, hysteresis at its input, and delay
 
 .include benches/stack_gates.spice
+.include spice/well_junction.spice
 
 * drive the pin through 1 ohm: up to the supply, slowly up and down through the
 * trip at 10 mV/us, then a 0.4 V step in 20 ns from below the falling trip
@@ -11,8 +12,8 @@ rref refsource vref 10k
 
 * make the control supply and the bias
 xclamp vpin vctl 0 nw2 ctl_clamp
-xwellclamp nw2 0 ddnwpsub w=12e-6 l=12e-6
-xwellctl vctl 0 ddnwpsub w=45e-6 l=45e-6
+xwellclamp nw2 0 well_junction w=12e-6 l=12e-6
+xwellctl vctl 0 well_junction w=45e-6 l=45e-6
 xbias vctl 0 vbn vbp bias
 
 * the comparator, fed by the divider and loaded by the divider and the gate driver

@@ -1,5 +1,6 @@
 Supply dip: 5 us at 0 V and back to the supply, from the on state
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * power up to the supply, drop to 0 V in 1 us, hold 5 us, return in 1 us

@@ -1,6 +1,7 @@
 divider: tap ratio at each strap code and the hysteresis step
 
 .include benches/stack_gates.spice
+.include spice/well_junction.spice
 
 * drive the pin through 1 ohm to the supply and hold it
 vsupply supply 0 pwl(0 0 10u {vdd} 30u {vdd})
@@ -13,8 +14,8 @@ rref refsource vref 10k
 
 * make the control supply and the bias
 xclamp vpin vctl 0 nw2 ctl_clamp
-xwellclamp nw2 0 ddnwpsub w=12e-6 l=12e-6
-xwellctl vctl 0 ddnwpsub w=45e-6 l=45e-6
+xwellclamp nw2 0 well_junction w=12e-6 l=12e-6
+xwellctl vctl 0 well_junction w=45e-6 l=45e-6
 xbias vctl 0 vbn vbp bias
 
 * the divider, with the comparator on its tap and driving its hysteresis switch

@@ -1,6 +1,7 @@
 gate_driver: CON and FLAG delays from a comparator edge, and the boost
 
 .include benches/stack_gates.spice
+.include spice/well_junction.spice
 
 * ramp the pin through 1 ohm to the supply and hold it
 vsupply supply 0 pwl(0 0 10u {vdd} 55u {vdd})
@@ -15,8 +16,8 @@ rin insource inp 112k
 
 * make the control supply and the bias
 xclamp vpin vctl 0 nw2 ctl_clamp
-xwellclamp nw2 0 ddnwpsub w=12e-6 l=12e-6
-xwellctl vctl 0 ddnwpsub w=45e-6 l=45e-6
+xwellclamp nw2 0 well_junction w=12e-6 l=12e-6
+xwellctl vctl 0 well_junction w=45e-6 l=45e-6
 xbias vctl 0 vbn vbp bias
 
 * the gate driver, fed by the comparator, loaded by the pass stack's gates and 1 pF on FLAG

@@ -1,5 +1,6 @@
 Rail drop at 10 mA
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * ramp the pin to the supply through 1 ohm, then draw 10 mA from the rail

@@ -1,5 +1,6 @@
 Whole function: on at the corner supply, blocked at 5 V, on again after the release
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * drive the pin through 1 ohm; the reference leads the pin and is applied through 10 kOhm

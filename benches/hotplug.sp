@@ -1,5 +1,6 @@
 Hot plug: pin from 0 V to 8 V in 10 us, from all nodes at 0 V
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * ramp the pin through 1 ohm from all nodes at 0 V

@@ -1,5 +1,6 @@
 Control current at the corner supply, from the end of a transient
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * power up through 1 ohm and settle

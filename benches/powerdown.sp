@@ -1,5 +1,6 @@
 Power-down from the supply to 0 V in 10 us, from the on state
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * power up to the supply, then take the pin to 0 V in 10 us

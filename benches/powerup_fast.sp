@@ -1,5 +1,6 @@
 Power-up from 0 to the supply in 10 us into 10 mA and 100 pF
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * ramp the pin through 1 ohm from all nodes at 0 V

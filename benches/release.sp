@@ -1,5 +1,6 @@
 Release from an overvoltage: pin from 5 V down to 3.7 V, then to the supply, with the rail at 0 V
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * bring the pin to 5 V (the switch stays open), then lower it through the release

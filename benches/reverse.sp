@@ -1,5 +1,6 @@
 Pin at -5 V with the rail held at 0 V and at 3.3 V
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * hold the pin and the rail through 1 ohm each

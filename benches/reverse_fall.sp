@@ -1,5 +1,6 @@
 Reverse fall, stand-in: pin from the on state down to 0 V at the rate of a 10 us fall to -5 V
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * The fall stops at 0 V: below it the wells of the stack, VCTL and NW2 cross

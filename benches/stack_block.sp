@@ -1,5 +1,7 @@
 pass_stack alone: drop at 10 mA with the controls fed through source impedances
 
+.include spice/well_junction.spice
+
 * The block alone, as drawn: no other cell of the project. The control path
 * that drives it at the top level is replaced by its on-state levels behind
 * the output impedances that the control blocks present.
@@ -61,10 +63,10 @@ xrdison dison 0 0 rppd w=0.5e-6 l=2.1e-6 m=1 b=0
 xstack vpin vrail 0 vctl vbn con boost puon dison w1 w2 w3 pass_stack
 
 * add the n-well to substrate junctions of the top level
-* the kit's sg13_hv_pmos carries no well diode; these are the wells' estimated areas
-xwell1 w1 0 ddnwpsub w=100e-6 l=100e-6
-xwell2 w2 0 ddnwpsub w=90e-6 l=90e-6
-xwell3 w3 0 ddnwpsub w=90e-6 l=90e-6
+* the kit's sg13_hv_pmos carries no well diode; these are the drawn wells, as in the top level
+xwell1 w1 0 well_junction w=717.63e-6 l=8.93e-6
+xwell2 w2 0 well_junction w=579.38e-6 l=9.56e-6
+xwell3 w3 0 well_junction w=564.62e-6 l=9.68e-6
 
 * add the top level's wire loads on the block's ports
 xwire_vpin vpin 0 cparasitic c=500f

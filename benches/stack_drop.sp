@@ -1,5 +1,7 @@
 pass_stack: drop at 10 mA with the stack driven on
 
+.include spice/well_junction.spice
+
 * ramp the pin through 1 ohm to the supply, then draw 10 mA from the rail
 vsupply supply 0 pwl(0 0 10u {vdd} 40u {vdd})
 rsupply supply vpin 1
@@ -8,8 +10,8 @@ xcload vrail 0 cap_cmim w=258.2e-6 l=258.2e-6 m=1
 
 * make VCTL and VBN as the circuit does
 xclamp vpin vctl 0 nw2 ctl_clamp
-xwellclamp nw2 0 ddnwpsub w=12e-6 l=12e-6
-xwellctl vctl 0 ddnwpsub w=45e-6 l=45e-6
+xwellclamp nw2 0 well_junction w=12e-6 l=12e-6
+xwellctl vctl 0 well_junction w=45e-6 l=45e-6
 xbias vctl 0 vbn vbp bias
 
 * hold the controls at their on-state levels through the driver's output devices
@@ -22,9 +24,9 @@ rdison dison 0 1.2k
 
 * the pass stack with the top level's well junctions
 xstack vpin vrail 0 vctl vbn con boost puon dison w1 w2 w3 pass_stack
-xwell1 w1 0 ddnwpsub w=100e-6 l=100e-6
-xwell2 w2 0 ddnwpsub w=90e-6 l=90e-6
-xwell3 w3 0 ddnwpsub w=90e-6 l=90e-6
+xwell1 w1 0 well_junction w=717.63e-6 l=8.93e-6
+xwell2 w2 0 well_junction w=579.38e-6 l=9.56e-6
+xwell3 w3 0 well_junction w=564.62e-6 l=9.68e-6
 
 * add the top level's wire loads
 xwire_vpin vpin 0 cparasitic c=500f

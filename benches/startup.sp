@@ -1,5 +1,7 @@
 Bias start-up from all nodes at 0 V
 
+.include spice/well_junction.spice
+
 * Drive the pin through 1 ohm
 .param tramp=10u
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
@@ -7,7 +9,7 @@ rsupply supply vpin 1
 
 * Make the control supply and the bias
 xclamp vpin vctl 0 nw2 ctl_clamp
-xwellclamp nw2 0 ddnwpsub w=12e-6 l=12e-6
+xwellclamp nw2 0 well_junction w=12e-6 l=12e-6
 vbias_supply vctl bias_supply 0
 xbias bias_supply 0 vbn vbp bias
 

@@ -1,5 +1,6 @@
 Overvoltage step from the supply to 8 V in 10 us into 10 mA and 100 pF
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * power up to the supply (3.3 V at tt), then step the pin to 8 V in 10 us

@@ -1,5 +1,6 @@
 Device voltages over a slow 0 to 8 V sweep of the pin, through the supply level
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * raise the pin through 1 ohm to the supply, let the switch close, then sweep on to 8 V

@@ -1,5 +1,6 @@
 Rising trip shift for each strap code
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * power up to the supply, move to 3.6 V, then ramp to 4.0 V at 10 mV/us

@@ -1,5 +1,6 @@
 Rising and falling trip of the pin at mid code
 
+.include spice/well_junction.spice
 .include spice/milldam_guard.spice
 
 * power up to the supply, move to 3.7 V, ramp to 3.95 V and down to 3.6 V at 10 mV/us;

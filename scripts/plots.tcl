@@ -50,6 +50,7 @@ proc deck {name corner vdd temp body} {
         lappend lines ".include $root/build/netlist/$c.spice"
     }
     lappend lines ".include $root/build/extracted/pass_stack_merged.spice" \
+        ".include $root/spice/well_junction.spice" \
         ".include $root/spice/milldam_guard.spice" $body ".end"
     set f [open [file join $work $name.sp] w]
     puts $f [join $lines \n]
