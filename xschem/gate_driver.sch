@@ -11,7 +11,13 @@ low whatever the leakage. UVLOW, the undervoltage comparator, is high below a pi
 also while VCTL is too low for the comparator to work, which is why it is taken inverted:
 then UV is off and UP (0.3u/4u, 2 uA) lifts NA in about 50 ns, so CON also lets go in a
 power-down before the gates, a clamp voltage below the pin, are driven below VSS. Glitches
-of tens of ns on UVLOW (comparator kickback as CON switches) move NA by under 0.2 V} 0 -680 0 0 0.2 0.2 {}
+of tens of ns on UVLOW (comparator kickback as CON switches) move NA by under 0.2 V.
+CNA (0.49 pF) carries NA up with VCTL: when the pin returns from -5 V, VCTL rises at
+about 1 V/us, and through RU alone NA lagged it by 0.4 V, so the Schmitt read ready with
+the bias off and CON rose for 0.5 us at a pin of 1.8 V. Below about 1.4 V of VCTL the
+Schmitt is too weak to drive NAB, which then rides up with VCTL on its junctions;
+RNAB (5 MOhm) holds it low there, so NR holds CON off, and the Schmitt's pull-up
+(about 1 uA at 2 V) still wins once the bias runs} 0 -680 0 0 0.2 0.2 {}
 T {Schmitt SP1 to SN3, all 0.3u/10u: under 1 uA while NA crosses slowly as the bias starts;
 an ordinary gate there drew enough crowbar current to sag VCTL by 0.2 V through its
 100 kOhm feed, and CON chattered} 400 -560 0 0 0.2 0.2 {}
@@ -35,6 +41,9 @@ C {opin.sym} -260 -240 0 0 {name=p9 lab=DISON}
 C {opin.sym} -260 -210 0 0 {name=p10 lab=FLAG}
 C {ipin.sym} -260 -180 0 0 {name=p11 lab=UVLOW}
 C {opin.sym} -260 -150 0 0 {name=p12 lab=UVOK}
+C {sg13g2_pr/cap_cmim.sym} -120 -400 0 0 {name=CNA model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -120 -430 0 0 {name=lCNAt lab=VCTL}
+C {lab_pin.sym} -120 -370 0 0 {name=lCNAb lab=NA}
 C {sg13g2_pr/rhigh.sym} 20 -400 0 0 {name=RU w=0.5e-6 l=1470e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=VCTL}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=NA}
@@ -251,6 +260,9 @@ C {lab_pin.sym} 780 -350 2 0 {name=lNRPs lab=VCTL}
 C {lab_pin.sym} 740 -320 0 0 {name=lNRPg lab=NAB}
 C {lab_pin.sym} 780 -290 2 0 {name=lNRPd lab=NR}
 C {lab_pin.sym} 780 -320 2 0 {name=lNRPb lab=VCTL}
+C {sg13g2_pr/rhigh.sym} 660 -120 0 0 {name=RNAB w=0.5e-6 l=1840e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 -150 0 0 {name=lRNABt lab=NAB}
+C {lab_pin.sym} 660 -90 0 0 {name=lRNABb lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -220 0 0 {name=NRN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -250 2 0 {name=lNRNd lab=NR}
 C {lab_pin.sym} 740 -220 0 0 {name=lNRNg lab=NAB}

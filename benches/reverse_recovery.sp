@@ -1,0 +1,58 @@
+Reverse recovery: pin from -5 V back to the supply in 10 us, 10 mA and 100 pF on the rail
+
+.include spice/well_junction_ngspice45.spice
+.include spice/milldam_guard.spice
+
+* The wells of the stack, VCTL and NW2 forward-bias to the substrate below
+* VSS, past the sidewall transition where the kit's ddnwpsub stops ngspice 45,
+* so this bench takes the junction's stand-in (signoff/pending, reverse_ramp).
+
+* plug the pin to -5 V in 10 us from all nodes at 0 V, hold 20 us, then
+* return to the supply in 10 us and hold 40 us
+vsupply supply 0 pwl(0 0 10u -5 30u -5 40u {vdd} 80u {vdd})
+rsupply supply vpin 1
+bref refsource 0 v = max(0, min(1.2, 0.6*v(supply)))
+rref refsource vref 10k
+
+* load the rail with 10 mA at 3.3 V and 100 pF, and FLAG with 1 pF
+rload vrail 0 330
+xcload vrail 0 cap_cmim w=258.2e-6 l=258.2e-6 m=1
+xcflag flag 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
+
+.control
+set num_threads=1
+echo running the plug to -5 V and the return to the supply
+tran 10n 80u 0 10n uic
+write vmax.raw
+
+* judge completion from this run's own time axis
+let tend = time[length(time)-1]
+let completed = tend ge 79.99u
+echo "completed = $&completed"
+
+* take the pin current at the end of the -5 V hold, and its peak below VSS
+let ipin = abs(i(vsupply))
+let below = v(supply) lt 0
+meas tran ipin_end find ipin at=30u
+let ipin_ma = ipin_end*1000
+let ipin_peak_ma = vecmax(ipin*below)*1000
+echo "ipin_ma = $&ipin_ma"
+echo "ipin_peak_ma = $&ipin_peak_ma"
+
+* count from the source reaching 3.0 V on the way back to the last time each condition failed
+meas tran t_3v when v(supply)=2.999 rise=1
+let after = time ge t_3v
+let rail_bad = (v(vpin) - v(vrail)) gt 0.2
+let flag_bad = v(flag) gt 0.4
+let rail_last = vecmax(rail_bad*after*time)
+let flag_last = vecmax(flag_bad*after*time)
+let rail_raw = (rail_last - t_3v)*1e6
+let flag_raw = (flag_last - t_3v)*1e6
+let rail_ok_us = (rail_raw + abs(rail_raw))/2
+let flag_clear_us = (flag_raw + abs(flag_raw))/2
+echo "rail_ok_us = $&rail_ok_us"
+echo "flag_clear_us = $&flag_clear_us"
+.endc
+.end
