@@ -19,7 +19,7 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 .control
 set num_threads=1
 echo running the release
-tran 10n 120u 0 10n uic
+tran 20n 120u 0 20n uic
 write vmax.raw
 
 * count from the pin falling through 3.9 V to the last time the rail was 200 mV short

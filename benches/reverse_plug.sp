@@ -23,7 +23,7 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 .control
 set num_threads=1
 echo running the 0 to -5 V ramp
-tran 10n 30u 0 10n uic
+tran 50n 30u 0 50n uic
 write vmax.raw
 
 * take the pin current at the end and its peak

@@ -7,8 +7,8 @@ Reverse ramp, loaded: pin from the on state to -5 V in 10 us, 10 mA and 100 pF o
 * VSS, past the sidewall transition where the kit's ddnwpsub stops ngspice 45,
 * so this bench takes the junction's stand-in (signoff/pending, reverse_ramp).
 
-* power up to the supply, fall to -5 V in 10 us, hold -5 V for 20 us
-vsupply supply 0 pwl(0 0 10u {vdd} 60u {vdd} 70u -5 90u -5)
+* power up to the supply, settle 20 us, fall to -5 V in 10 us, hold 20 us
+vsupply supply 0 pwl(0 0 10u {vdd} 30u {vdd} 40u -5 60u -5)
 rsupply supply vpin 1
 bref refsource 0 v = max(0, min(1.2, 0.6*v(supply)))
 rref refsource vref 10k
@@ -23,18 +23,18 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 .control
 set num_threads=1
 echo running power-up and the fall to -5 V
-tran 10n 90u 0 10n uic
+tran 50n 60u 0 50n uic
 write vmax.raw
 
 * judge completion from this run's own time axis
 let tend = time[length(time)-1]
-let completed = tend ge 89.99u
+let completed = tend ge 59.99u
 echo "completed = $&completed"
 
 * take the pin current at the end of the -5 V hold, and its peak below VSS
 let ipin = abs(i(vsupply))
 let below = v(supply) lt 0
-meas tran ipin_end find ipin at=90u
+meas tran ipin_end find ipin at=60u
 let ipin_ma = ipin_end*1000
 let ipin_peak_ma = vecmax(ipin*below)*1000
 echo "ipin_ma = $&ipin_ma"

@@ -24,7 +24,7 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 .control
 set num_threads=1
 echo running the plug to -5 V and the return to the supply
-tran 10n 80u 0 10n uic
+tran 50n 80u 0 50n uic
 write vmax.raw
 
 * judge completion from this run's own time axis

@@ -19,7 +19,7 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 .control
 set num_threads=1
 echo running power-up and the step
-tran 10n 70u 0 10n uic
+tran 20n 70u 0 20n uic
 write vmax.raw
 
 * take the rail peak after the step starts

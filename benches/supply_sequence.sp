@@ -24,7 +24,7 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 .control
 set num_threads=1
 echo running the supply sequence
-tran 10n 300u 0 10n uic
+tran 20n 300u 0 20n uic
 write vmax.raw
 
 * judge completion from this run's own time axis

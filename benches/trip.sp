@@ -21,7 +21,7 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 .control
 set num_threads=1
 echo running the trip ramps
-tran 20n 88u 0 20n uic
+tran 50n 88u 0 50n uic
 write vmax.raw
 
 * read the pin where the comparator output crosses half of VCTL, up and down

@@ -15,9 +15,9 @@ of tens of ns on UVLOW (comparator kickback as CON switches) move NA by under 0.
 CNA (0.49 pF) carries NA up with VCTL: when the pin returns from -5 V, VCTL rises at
 about 1 V/us, and through RU alone NA lagged it by 0.4 V, so the Schmitt read ready with
 the bias off and CON rose for 0.5 us at a pin of 1.8 V. Below about 1.4 V of VCTL the
-Schmitt is too weak to drive NAB, which then rides up with VCTL on its junctions;
-RNAB (5 MOhm) holds it low there, so NR holds CON off, and the Schmitt's pull-up
-(about 1 uA at 2 V) still wins once the bias runs} 0 -680 0 0 0.2 0.2 {}
+Schmitt's 0.3u/10u devices cannot drive NAB, which then rides up with VCTL on its
+junctions; SNX (1u/1u) pulls NAB down as soon as NA is a threshold above VSS, so NR
+holds CON off. With the bias running NA sits near VSS and SNX is off} 0 -680 0 0 0.2 0.2 {}
 T {Schmitt SP1 to SN3, all 0.3u/10u: under 1 uA while NA crosses slowly as the bias starts;
 an ordinary gate there drew enough crowbar current to sag VCTL by 0.2 V through its
 100 kOhm feed, and CON chattered} 400 -560 0 0 0.2 0.2 {}
@@ -260,9 +260,11 @@ C {lab_pin.sym} 780 -350 2 0 {name=lNRPs lab=VCTL}
 C {lab_pin.sym} 740 -320 0 0 {name=lNRPg lab=NAB}
 C {lab_pin.sym} 780 -290 2 0 {name=lNRPd lab=NR}
 C {lab_pin.sym} 780 -320 2 0 {name=lNRPb lab=VCTL}
-C {sg13g2_pr/rhigh.sym} 660 -120 0 0 {name=RNAB w=0.5e-6 l=1840e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 -150 0 0 {name=lRNABt lab=NAB}
-C {lab_pin.sym} 660 -90 0 0 {name=lRNABb lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 -120 0 0 {name=SNX l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 -150 2 0 {name=lSNXd lab=NAB}
+C {lab_pin.sym} 620 -120 0 0 {name=lSNXg lab=NA}
+C {lab_pin.sym} 660 -90 2 0 {name=lSNXs lab=VSS}
+C {lab_pin.sym} 660 -120 2 0 {name=lSNXb lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -220 0 0 {name=NRN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -250 2 0 {name=lNRNd lab=NR}
 C {lab_pin.sym} 740 -220 0 0 {name=lNRNg lab=NAB}

@@ -164,6 +164,11 @@ With the switch left on while the pin fell from 3.0 V to 0 V in 10 us, the pull-
 Cause: the bias and the comparator run on VCTL down to a pin of about 1 V, so nothing released CON.
 Tried: an NMOS gated from the trip divider's tap in series with the ready sink. Its threshold spread from 1.45 to 2.2 V of pin over corners and lagged a 10 us fall, g1 still reached -1.15 V at tt, and with the ready node crossing a logic threshold slowly the crowbar current of the gates sagged VCTL by 0.2 V through its 100 kOhm feed, so CON chattered up to 16 times on the 1 ms ramp.
 Fix: a second instance of the comparator compares REFUV, 0.653 of VREF from 10 MOhm of rhigh, with the trip tap, so the switch is released below a pin of 2.5 V; SU shorts part of REFUV's divider while the pin is above that level, 100 mV of hysteresis. The comparator compares REFUV against TAP so that its output, UVLOW, is high below the level and also while VCTL is too low to run it (taken the other way round, it read ready at VCTL 1 V at slow_cold). The ready node feeds a current-starved Schmitt trigger, and UVLOW acts on the ready node through a 0.3u/4u pull-up rather than on NR directly: its glitches of tens of ns, kickback as CON switches, then move the node by under 0.2 V. In powerdown g1 stays above -0.04 V and g2 above -0.23 V at every corner; g3 dips to -0.94 V at slow_cold for about 100 ns while the rail collapses, on the n+ junctions of F3 and RD3 (schematic, signoff sim, 2026-12-23). CON makes one transition on the 1 ms ramp at every corner.
+### CON raised with the bias off when the pin returns from -5 V
+When the pin came back from -5 V to 3.0 V in 10 us (reverse_recovery, slow_cold, 2026-12-23), CON rose to VCTL for about 0.5 us with the pin near 1.8 V and VBN still at -0.05 V, and fell again before the bias started. In the supply sequence at slow_cold the same edge stopped ngspice at 258.96 us ("Timestep too small"), with NR, the ready node, rising at 24 V/us.
+Cause: VCTL rises at about 1 V/us from -0.77 V there. NA followed it through RU's 4 MOhm alone and lagged by 0.4 V, and below about 1.4 V of VCTL the Schmitt's 0.3u/10u devices cannot drive NAB at all, so NAB rode up with VCTL on its junction capacitance and NR read ready.
+Fix: CNA, 0.49 pF of cap_cmim from VCTL to NA, carries NA up with VCTL (lag 0.1 V), and SNX, a 1u/1u NMOS from NAB to VSS gated by NA, pulls NAB down as soon as NA is a threshold above VSS, so NR holds CON off until the bias runs. With the bias running NA sits near VSS and SNX is off. CON now stays below 0.08 V through the return at slow_cold (reverse_recovery, signoff sim 2026-12-23). Tried first: CNA alone kept the pulse (NAB still rode up); CNA with 5 MOhm of rhigh from NAB to VSS removed it, but the Schmitt's 0.3u/10u pull-up then lost to the resistor at fast_hot, the switch never closed (drop 5.7 V) and CON toggled 29 times on the 1 ms ramp at slow_hot (signoff run, 2026-12-23).
+
 ### Clamp well forward-biased under reverse supply
 At -5 V NW2, M2's own well, sat 0.30 V below VSS at tt: M1's leakage to VCTL beat its well junction, which then conducted. In a fall of the pin it crept across ngspice's 0.255 V stopping point.
 Fix: 5 MOhm of rhigh from NW2 to VSS. NW2 now sits 0.04 to 0.17 V below VSS at -5 V over the corners (reverse, schematic, 2026-12-23); in operation the bleeder takes 0.3 uA past M2 and M3, and function, trip, powerup_fast and stress_sweep give the same figures as before.
@@ -246,7 +251,11 @@ Tried on the 0 to -5 V plug in 10 us at tt (schematic, 2026-12-23):
 4. A 100 us ramp, project options: stops at 6.8 us, VCTL at -0.255 V, pin at -0.29 V; the rate does not matter.
 5. trap with trtol=50: passes VCTL, W1 and W2, then stops at 10.98 us with NW2 creeping to -0.255 V. With NW2's bleeder (Control path) the plug ran through at tt and slow_cold (vmax 2.50 and 2.45 V, 0.185 and 0.129 mA at the end), but stopped at W2 at 2.2 us at slow_hot and fast_hot, and the fall from the on state stopped at W2 or NW2 at tt, slow_hot and fast_hot. A 5 ns step cap instead of 10 ns turned a pass at tt into a stop.
 6. Recovery from -5 V to the supply, trap with trtol=50: the fall passed, then the rise crawled from 43 us (pin at -2.5 V, W1 at -0.30 V rising) and had not ended after 30 minutes; with xmu=0.2, or gear 2 at trtol=50, the fall already stopped at W1.
-Not fixed: no pin ramp below 0 V runs at every corner. The reverse rows start from an operating point at -5 V (Benches), the stand-in rows take the fall from the on state as far as 0 V, and powerup_fast stands in for the recovery. The ramps stay in signoff/pending as reverse_ramp.
+Fix: spice/well_junction_ngspice45.spice, a stand-in for the junction that carries each sidewall capacitance on an element's bottom parameters (cj, vj, m and fc from cjsw, php, mjsw and fcs, with pj 0), where ngspice 45's charge is continuous. The corner element takes its own saturation current of 1e-25 A, and the area element's sidewall charge rides on the edge element, whose area is the perimeter, so the stand-in keeps the kit's four junctions and with them ngspice's gmin across each (at -5 V a fifth element's gmin would add 5 pA against about 20 pA). Every well junction of the top level is a well_junction: the product file wraps the kit's ddnwpsub unchanged, and only the benches that take the pin below VSS include the stand-in. The well_junction bench shows the two equal within 0.035% in DC current from -5 to +0.7 V and within 0.001% in capacitance from -5 to +0.1 V at -40, 27 and 125 C, and the kit's 1.2 to 2.5 fC charge step as a current spike on a driven ramp (signoff sim, 2026-12-23). With it the plug, the loaded fall, the recovery and the supply sequence run at every corner. The kit's ramp in that bench stops at the area element's transition under the project's options, so it runs into forward bias only past the corner element's transition, with chgtol at 1 pC for that one analysis. The reverse ramps stay listed in signoff/pending as reverse_ramp, with a 'tool:' reason, until they run on the kit's element.
+
+### Timestep stops in powerup_slow at slow_cold
+With CNA in the ready detector, powerup_slow at slow_cold stopped at 838.2 us with the pin at 2.51 V, where the boost one-shot's DLYB falls and BOOST ends within nanoseconds; with the resistor tried on NAB it stopped at 833.3 us, where NAB rises through the NR inverter and CON, PUON and DISON switch. Both are the Newton divergence of "Timestep failures at fast logic edges": the bench took steps of up to 200 ns, and a step of 45 to 120 ns landed on the edge. With at most 100 ns it still stopped at the boost's end; with at most 50 ns it runs (83 s at slow_cold instead of 27 s).
+Fix: powerup_slow takes steps of at most 50 ns. No tolerance is changed.
 
 ### Minimum-size antenna diodes crawl
 The kit's 0.78 um dantenna on a string tap made the whole circuit take picosecond steps near 0.1 V of pin voltage.
