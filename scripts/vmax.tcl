@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval vmax {
     variable usage "usage: tclsh scripts/vmax.tcl ?-dir DIR? ?-netlist run.sp? ?-raw vmax.raw?"
 
-    # The devices whose |Vgs|, |Vds| and |Vgd| are checked.
+    # The devices whose |Vgs|, |Vds| and |Vgd| are checked, and |Vgb| reported.
     variable devices {sg13_hv_nmos sg13_hv_pmos}
 
     # Kit primitives that hold no sg13_hv device; instances of them are passed over.
@@ -467,56 +467,64 @@ proc vmax::largest_difference {a b} {
     return [expr {max($high, -$low)}]
 }
 
+# Take one plot's node series and its scale.
+proc vmax::plot_series {devices plot raw} {
+    set count [dict get $plot count]
+    set points [dict get $plot points]
+    set values [dict get $plot values]
+
+    # Index the voltage vectors by node name.
+    set column [dict create]
+    set index 0
+    foreach variable [dict get $plot variables] {
+        lassign $variable name type
+        if {$index > 0 && $type eq "voltage"} {
+            regexp {^v\((.*)\)$} $name -> name
+            if {![dict exists $column $name]} {
+                dict set column $name $index
+            }
+        }
+        incr index
+    }
+
+    # Check that every terminal node is there.
+    foreach device $devices {
+        foreach node [lrange $device 2 5] terminal {d g s b} {
+            if {$node ne "0" && ![dict exists $column $node]} {
+                fail "node $node (terminal $terminal of [lindex $device 0]) is not in [show $raw]"
+            }
+        }
+    }
+
+    # Take the series of each node used.
+    set series [dict create 0 [lrepeat $points 0.0]]
+    foreach device $devices {
+        foreach node [lrange $device 2 5] {
+            if {![dict exists $series $node]} {
+                set values_of_node {}
+                for {set at [dict get $column $node]} {$at < $count * $points} {incr at $count} {
+                    lappend values_of_node [lindex $values $at]
+                }
+                dict set series $node $values_of_node
+            }
+        }
+    }
+    set scale {}
+    for {set at 0} {$at < $count * $points} {incr at $count} {
+        lappend scale [lindex $values $at]
+    }
+    set scale_name [lindex [dict get $plot variables] 0 0]
+    regexp {^v\((.*)\)$} $scale_name -> scale_name
+    return [dict create series $series scale $scale scale_name $scale_name]
+}
+
 # Find the worst device, quantity and point over every plot.
-proc vmax::worst {devices plots raw} {
+proc vmax::worst {devices tables raw} {
     set worst {}
     set plot_number 0
-    foreach plot $plots {
+    foreach table $tables {
         incr plot_number
-        set count [dict get $plot count]
-        set points [dict get $plot points]
-        set values [dict get $plot values]
-
-        # Index the voltage vectors by node name.
-        set column [dict create]
-        set index 0
-        foreach variable [dict get $plot variables] {
-            lassign $variable name type
-            if {$index > 0 && $type eq "voltage"} {
-                regexp {^v\((.*)\)$} $name -> name
-                if {![dict exists $column $name]} {
-                    dict set column $name $index
-                }
-            }
-            incr index
-        }
-
-        # Check that every terminal node is there.
-        foreach device $devices {
-            foreach node [lrange $device 2 5] terminal {d g s b} {
-                if {$node ne "0" && ![dict exists $column $node]} {
-                    fail "node $node (terminal $terminal of [lindex $device 0]) is not in [show $raw]"
-                }
-            }
-        }
-
-        # Take the series of each node used.
-        set series [dict create 0 [lrepeat $points 0.0]]
-        foreach device $devices {
-            foreach node [lrange $device 2 5] {
-                if {![dict exists $series $node]} {
-                    set values_of_node {}
-                    for {set at [dict get $column $node]} {$at < $count * $points} {incr at $count} {
-                        lappend values_of_node [lindex $values $at]
-                    }
-                    dict set series $node $values_of_node
-                }
-            }
-        }
-        set scale {}
-        for {set at 0} {$at < $count * $points} {incr at $count} {
-            lappend scale [lindex $values $at]
-        }
+        set series [dict get $table series]
 
         # Compare each device's three voltages, a node pair once.
         set done [dict create]
@@ -533,7 +541,7 @@ proc vmax::worst {devices plots raw} {
                 set value [dict get $done $key]
                 if {$worst eq "" || $value > [dict get $worst value]} {
                     set worst [dict create value $value path $path model $model quantity $quantity \
-                        plot $plot_number pair $pair scale $scale scale_name [lindex [dict get $plot variables] 0 0] \
+                        plot $plot_number pair $pair scale [dict get $table scale] scale_name [dict get $table scale_name] \
                         a [dict get $series [lindex $pair 0]] b [dict get $series [lindex $pair 1]]]
                 }
             }
@@ -548,11 +556,65 @@ proc vmax::worst {devices plots raw} {
             break
         }
     }
-    set scale_name [dict get $worst scale_name]
-    regexp {^v\((.*)\)$} $scale_name -> scale_name
-    dict set worst scale_name $scale_name
-    dict set worst plots [llength $plots]
+    dict set worst plots [llength $tables]
     return $worst
+}
+
+# Return the largest |a - b| over two series and the first point where it stands.
+proc vmax::largest_at {a b} {
+    set largest -1.0
+    set first 0
+    set index 0
+    foreach x $a y $b {
+        set difference [expr {abs($x - $y)}]
+        if {$difference > $largest} {
+            set largest $difference
+            set first $index
+        }
+        incr index
+    }
+    return [list $largest $first]
+}
+
+# Find each device's largest |Vgb|, with its |Vgs| and gate drive then.
+# The drive is the gate's overdrive against the nearer channel end, signed:
+# Vg - min(Vs, Vd) for an NMOS, max(Vs, Vd) - Vg for a PMOS.
+proc vmax::gate_bulk {devices tables raw} {
+    set found {}
+    foreach device $devices {
+        lassign $device path model drain gate source bulk
+        set best {}
+        set plot_number 0
+        foreach table $tables {
+            incr plot_number
+            set series [dict get $table series]
+            if {[catch {largest_at [dict get $series $gate] [dict get $series $bulk]} result]} {
+                fail "[show $raw]: the voltages of $gate $bulk do not compute: $result"
+            }
+            lassign $result value index
+            if {$best ne "" && $value <= [dict get $best vgb]} {
+                continue
+            }
+
+            # Read the terminals at that point.
+            foreach name {d g s} node [list $drain $gate $source] {
+                set $name [lindex [dict get $series $node] $index]
+            }
+            if {$model eq "sg13_hv_nmos"} {
+                set drive [expr {max($g - $s, $g - $d)}]
+            } else {
+                set drive [expr {max($s - $g, $d - $g)}]
+            }
+            set best [dict create path $path model $model vgb $value vgs [expr {abs($g - $s)}] \
+                drive $drive plot $plot_number at [lindex [dict get $table scale] $index] \
+                scale_name [dict get $table scale_name] gate $gate bulk $bulk vg $g \
+                vb [lindex [dict get $series $bulk] $index]]
+        }
+        lappend found [list [dict get $best vgb] $best]
+    }
+
+    # Sort by |Vgb|, largest first; lsort is stable, so ties keep the netlist's order.
+    return [lmap entry [lsort -real -decreasing -index 0 $found] {lindex $entry 1}]
 }
 
 # Read the options.
@@ -591,8 +653,12 @@ proc vmax::main {arguments} {
     set devices [read_devices $netlist]
     set plots [read_raw $raw]
 
+    # Take each plot's node series once.
+    set tables [lmap plot $plots {plot_series $devices $plot $raw}]
+    unset plots
+
     # Find the worst case and print it.
-    set worst [worst $devices $plots $raw]
+    set worst [worst $devices $tables $raw]
     set volts [format %.4f [dict get $worst value]]
     set place "at [dict get $worst scale_name] [format %.6g [dict get $worst at]]"
     if {[dict get $worst plots] > 1} {
@@ -600,6 +666,20 @@ proc vmax::main {arguments} {
     }
     puts "vmax_v = $volts"
     puts "vmax: worst [dict get $worst path] ([dict get $worst model]) [dict get $worst quantity] $volts V $place"
+
+    # Print the largest |Vgb|, then each device's, largest first.
+    set rows [gate_bulk $devices $tables $raw]
+    puts "vgb_max_v = [format %.4f [dict get [lindex $rows 0] vgb]]"
+    foreach row $rows {
+        set place "at [dict get $row scale_name] [format %.6g [dict get $row at]]"
+        if {[llength $tables] > 1} {
+            append place " in plot [dict get $row plot] of [llength $tables]"
+        }
+        puts [format "vgb: %s (%s) |Vgb| %.4f V, |Vgs| %.4f V, drive %.4f V %s; gate %s %.4f V, bulk %s %.4f V" \
+            [dict get $row path] [dict get $row model] [dict get $row vgb] \
+            [dict get $row vgs] [dict get $row drive] $place \
+            [dict get $row gate] [dict get $row vg] [dict get $row bulk] [dict get $row vb]]
+    }
 }
 
 # Run, and turn every failure into one error line.

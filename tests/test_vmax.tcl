@@ -75,15 +75,29 @@ proc vmax {arguments} {
     return $result
 }
 
-# Check that a run printed exactly this figure and this line.
+# Check that a run began with exactly this figure and this line.
 proc expect_figure {result figure line} {
     set shown "exit [dict get $result code], output \"[dict get $result stdout]\", errors \"[dict get $result stderr]\""
     if {[dict get $result code] != 0} {
         error "expected success; $shown"
     }
     set expected "vmax_v = $figure\n$line"
-    if {[dict get $result stdout] ne $expected} {
+    set first [join [lrange [split [dict get $result stdout] \n] 0 1] \n]
+    if {$first ne $expected} {
         error "expected \"$expected\"; $shown"
+    }
+}
+
+# Check that a run's |Vgb| part is exactly this figure and these device lines.
+proc expect_vgb {result figure lines} {
+    set shown "exit [dict get $result code], output \"[dict get $result stdout]\", errors \"[dict get $result stderr]\""
+    if {[dict get $result code] != 0} {
+        error "expected success; $shown"
+    }
+    set expected [join [list "vgb_max_v = $figure" {*}$lines] \n]
+    set rest [join [lrange [split [dict get $result stdout] \n] 2 end] \n]
+    if {$rest ne $expected} {
+        error "expected \"$expected\" after the vmax lines; $shown"
     }
 }
 
@@ -93,7 +107,7 @@ proc expect_failure {result {fragment ""}} {
     if {[dict get $result code] == 0} {
         error "expected failure; $shown"
     }
-    if {[regexp -line {^\s*vmax_v\s*=} [dict get $result stdout]]} {
+    if {[regexp -line {^\s*(vmax_v|vgb_max_v)\s*=|^vgb:} [dict get $result stdout]]} {
         error "printed a figure; $shown"
     }
     if {![regexp -line {^vmax: error: } [dict get $result stderr]]} {
@@ -126,10 +140,19 @@ set two_level_rows {
 # 8.2 or 2.05.
 set two_level_line "vmax: worst XDUT.XS1.XM1 (sg13_hv_pmos) vgd 4.1000 V at time 2e-06"
 
+# |Vgb| of XM1 peaks at 2 us, 0.9 - 4.6 = -3.7 V, with |Vgs| 1.1 V and drive
+# max(2.0, 5.0) - 0.9 = 4.1 V; XM2's is vctl, 1.0 V first at 1 us, drive 1.0 V.
+set two_level_vgb {
+    "vgb: XDUT.XS1.XM1 (sg13_hv_pmos) |Vgb| 3.7000 V, |Vgs| 1.1000 V, drive 4.1000 V at time 2e-06; gate vctl 0.9000 V, bulk xdut.nwell 4.6000 V"
+    "vgb: XDUT.XS1.XM2 (sg13_hv_nmos) |Vgb| 1.0000 V, |Vgs| 1.0000 V, drive 1.0000 V at time 1e-06; gate vctl 1.0000 V, bulk 0 0.0000 V"
+}
+
 test "two-level deck, binary raw, known answer" {
     set path [folder two_level_binary]
     write_raw [file join $path vmax.raw] $two_level_names $two_level_rows
-    expect_figure [vmax [list -dir $path -netlist $two_level_deck]] 4.1000 $two_level_line
+    set result [vmax [list -dir $path -netlist $two_level_deck]]
+    expect_figure $result 4.1000 $two_level_line
+    expect_vgb $result 3.7000 $two_level_vgb
 }
 
 test "two-level deck, ascii raw gives the same answer" {
@@ -266,6 +289,126 @@ test "extracted M-form cell, first definition kept" {
         "vmax: worst XDUT.M0 (sg13_hv_pmos) vgd 3.0000 V at time 1e-06"
 }
 
+# Devices of gate_bulk.sp, each terminal on its own node:
+#   XM1 nmos d1 g1 s1 b1, XM2 pmos d2 g2 s2 b2, XM3 pmos d3 g3 s3 b3
+set gate_bulk_deck [file join $cases gate_bulk.sp]
+set gate_bulk_names {time v(d1) v(g1) v(s1) v(b1) v(d2) v(g2) v(s2) v(b2) v(d3) v(g3) v(s3) v(b3)}
+
+#   time  d1  g1  s1  b1    d2  g2  s2  b2   d3  g3  s3  b3
+set gate_bulk_rows {
+    {0    0.0 0.0 0.0 0.0   0.0 0.0 0.0 0.0  0.0 0.0 0.0 0.0}
+    {1e-6 0.4 3.0 0.2 0.0   1.0 1.0 1.0 1.0  1.0 1.0 2.0 2.0}
+    {2e-6 2.9 4.1 3.6 -0.5  0.5 0.5 0.5 0.5  2.9 0.3 1.6 3.8}
+    {3e-6 0.0 1.0 0.0 0.0   3.0 4.0 3.3 0.8  2.0 2.0 2.0 2.0}
+}
+
+# XM1 at 2 us: Vgb 4.1 + 0.5 = 4.6, |Vgs| 0.5, drive 4.1 - min(3.6, 2.9) = 1.2.
+# XM3 at 2 us: Vgb 0.3 - 3.8 = -3.5, |Vgs| 1.3, drive max(1.6, 2.9) - 0.3 = 2.6.
+# XM2 at 3 us: Vgb 3.2, |Vgs| 0.7, drive max(3.3, 3.0) - 4.0 = -0.7, not inverted.
+# The largest |Vgs| is XM1's 2.8 V at 1 us, a point where its |Vgb| is only 3.0.
+# A factor of 2 gives 9.2 or 2.3 V; swapping d and s gives |Vgs| 1.2, 2.6 and
+# 1.0; swapping g and b gives |Vgs| 4.1, 2.2 and 2.5; the drives with the other
+# type's sign are -0.5, -1.3 and 1.0.
+set gate_bulk_vmax "vmax: worst XM1 (sg13_hv_nmos) vgs 2.8000 V at time 1e-06"
+set gate_bulk_vgb {
+    "vgb: XM1 (sg13_hv_nmos) |Vgb| 4.6000 V, |Vgs| 0.5000 V, drive 1.2000 V at time 2e-06; gate g1 4.1000 V, bulk b1 -0.5000 V"
+    "vgb: XM3 (sg13_hv_pmos) |Vgb| 3.5000 V, |Vgs| 1.3000 V, drive 2.6000 V at time 2e-06; gate g3 0.3000 V, bulk b3 3.8000 V"
+    "vgb: XM2 (sg13_hv_pmos) |Vgb| 3.2000 V, |Vgs| 0.7000 V, drive -0.7000 V at time 3e-06; gate g2 4.0000 V, bulk b2 0.8000 V"
+}
+
+test "gate-bulk known answer, binary raw" {
+    set path [folder gate_bulk_binary]
+    write_raw [file join $path vmax.raw] $gate_bulk_names $gate_bulk_rows
+    set result [vmax [list -dir $path -netlist $gate_bulk_deck]]
+    expect_figure $result 2.8000 $gate_bulk_vmax
+    expect_vgb $result 4.6000 $gate_bulk_vgb
+}
+
+test "gate-bulk known answer, ascii raw" {
+    set path [folder gate_bulk_ascii]
+    write_raw [file join $path vmax.raw] $gate_bulk_names $gate_bulk_rows ascii
+    set result [vmax [list -dir $path -netlist $gate_bulk_deck]]
+    expect_figure $result 2.8000 $gate_bulk_vmax
+    expect_vgb $result 4.6000 $gate_bulk_vgb
+}
+
+# The same points split over two plots: XM1's and XM3's peaks in plot 1, XM2's
+# in plot 2. Plot 2 repeats XM1's and XM3's peaks at 4 us; the first plot is named.
+test "gate-bulk peaks found in every plot" {
+    set path [folder gate_bulk_plots]
+    set raw [file join $path vmax.raw]
+    write_raw $raw $gate_bulk_names [lrange $gate_bulk_rows 0 2]
+    write_raw $raw $gate_bulk_names [list {*}[lreplace $gate_bulk_rows 1 2] \
+        [lreplace [lindex $gate_bulk_rows 2] 0 0 4e-6]]
+    set result [vmax [list -dir $path -netlist $gate_bulk_deck]]
+    expect_figure $result 2.8000 "$gate_bulk_vmax in plot 1 of 2"
+    expect_vgb $result 4.6000 [list \
+        "[string map {{2e-06;} {2e-06 in plot 1 of 2;}} [lindex $gate_bulk_vgb 0]]" \
+        "[string map {{2e-06;} {2e-06 in plot 1 of 2;}} [lindex $gate_bulk_vgb 1]]" \
+        "vgb: XM2 (sg13_hv_pmos) |Vgb| 3.2000 V, |Vgs| 0.7000 V, drive -0.7000 V at time 3e-06 in plot 2 of 2; gate g2 4.0000 V, bulk b2 0.8000 V"]
+}
+
+# XM2's peak first, at 0, then last, at 2 us; the other points differ in |Vgs|.
+#   point  d2  g2  s2  b2:  |Vgb|  |Vgs|  drive
+#   peak   3.0 4.0 3.3 0.8:  3.2    0.7   -0.7
+#   other  0.5 2.0 0.2 0.0:  2.0    1.8    1.8
+foreach {order rows at} {
+    first {{0 0.0 0.0 0.0 0.0 3.0 4.0 3.3 0.8 0.0 0.0 0.0 0.0}
+           {1e-6 0.0 0.0 0.0 0.0 0.5 2.0 0.2 0.0 0.0 0.0 0.0 0.0}
+           {2e-6 0.0 0.0 0.0 0.0 0.5 2.0 0.2 0.0 0.0 0.0 0.0 0.0}} 0
+    last  {{0 0.0 0.0 0.0 0.0 0.5 2.0 0.2 0.0 0.0 0.0 0.0 0.0}
+           {1e-6 0.0 0.0 0.0 0.0 0.5 2.0 0.2 0.0 0.0 0.0 0.0 0.0}
+           {2e-6 0.0 0.0 0.0 0.0 3.0 4.0 3.3 0.8 0.0 0.0 0.0 0.0}} 2e-06
+} {
+    test "gate-bulk peak at the $order point" {
+        set path [folder gate_bulk_$order]
+        write_raw [file join $path vmax.raw] $gate_bulk_names $rows
+        expect_vgb [vmax [list -dir $path -netlist $gate_bulk_deck]] 3.2000 [list \
+            "vgb: XM2 (sg13_hv_pmos) |Vgb| 3.2000 V, |Vgs| 0.7000 V, drive -0.7000 V at time $at; gate g2 4.0000 V, bulk b2 0.8000 V" \
+            "vgb: XM1 (sg13_hv_nmos) |Vgb| 0.0000 V, |Vgs| 0.0000 V, drive 0.0000 V at time 0; gate g1 0.0000 V, bulk b1 0.0000 V" \
+            "vgb: XM3 (sg13_hv_pmos) |Vgb| 0.0000 V, |Vgs| 0.0000 V, drive 0.0000 V at time 0; gate g3 0.0000 V, bulk b3 0.0000 V"]
+    }
+}
+
+# Devices of row.sp have s = b = 0, so |Vgb| = |Vgs| = g and the drive is g
+# less the lower of d and 0. Gates 2.5, 1.5, 1.0 V with drains at 0.3 V, then
+# the reverse.
+foreach {order gates expected} {
+    first {2.5 1.5 1.0} {XM1 2.5 nmos XM2 1.5 nmos XM3 1.0 pmos}
+    last  {1.0 1.5 2.5} {XM3 2.5 pmos XM2 1.5 nmos XM1 1.0 nmos}
+} {
+    test "largest |Vgb| $order in the netlist" {
+        set path [folder vgb_device_$order]
+        lassign $gates g1 g2 g3
+        write_raw [file join $path vmax.raw] $row_names [list \
+            {0     0.0 0.0 0.0 0.0 0.0 0.0} \
+            [list 1e-6 0.3 $g1 0.3 $g2 0.3 $g3] \
+            {2e-6  0.1 0.1 0.1 0.1 0.1 0.1}]
+        set lines {}
+        foreach {name gate type} $expected {
+            set number [string index $name end]
+            set drive [expr {$type eq "nmos" ? $gate : 0.3 - $gate}]
+            lappend lines [format "vgb: %s (sg13_hv_%s) |Vgb| %.4f V, |Vgs| %.4f V, drive %.4f V at time 1e-06; gate g%s %.4f V, bulk 0 0.0000 V" \
+                $name $type $gate $gate $drive $number $gate]
+        }
+        expect_vgb [vmax [list -dir $path -netlist $row_deck]] 2.5000 $lines
+    }
+}
+
+# Equal gates on XM1 and XM3: the netlist's order stands.
+test "|Vgb| ties keep the netlist's order" {
+    set path [folder vgb_ties]
+    write_raw [file join $path vmax.raw] $row_names {
+        {0     0.0 0.0 0.0 0.0 0.0 0.0}
+        {1e-6  0.0 2.5 0.0 1.5 0.0 2.5}
+    }
+    expect_vgb [vmax [list -dir $path -netlist $row_deck]] 2.5000 {
+        "vgb: XM1 (sg13_hv_nmos) |Vgb| 2.5000 V, |Vgs| 2.5000 V, drive 2.5000 V at time 1e-06; gate g1 2.5000 V, bulk 0 0.0000 V"
+        "vgb: XM3 (sg13_hv_pmos) |Vgb| 2.5000 V, |Vgs| 2.5000 V, drive -2.5000 V at time 1e-06; gate g3 2.5000 V, bulk 0 0.0000 V"
+        "vgb: XM2 (sg13_hv_nmos) |Vgb| 1.5000 V, |Vgs| 1.5000 V, drive 1.5000 V at time 1e-06; gate g2 1.5000 V, bulk 0 0.0000 V"
+    }
+}
+
 test "missing raw file fails" {
     set path [folder no_raw]
     expect_failure [vmax [list -dir $path -netlist $two_level_deck]] "no raw file"
@@ -301,6 +444,14 @@ test "truncated data fails" {
     expect_failure [vmax [list -dir $path -netlist $two_level_deck]] "truncated"
 }
 
+test "plot with no points fails" {
+    set path [folder no_points]
+    set raw [file join $path vmax.raw]
+    write_raw $raw $gate_bulk_names $gate_bulk_rows
+    write_raw $raw $gate_bulk_names {}
+    expect_failure [vmax [list -dir $path -netlist $gate_bulk_deck]] "plot 2: the plot holds no points"
+}
+
 test "more data than the header fails" {
     set path [folder surplus]
     write_raw [file join $path vmax.raw] $two_level_names $two_level_rows binary 3
@@ -318,6 +469,26 @@ test "device node absent from the raw file fails" {
     write_raw [file join $path vmax.raw] {time v(vpin) i(vpin) v(vctl) v(xdut.xs1.mid)} \
         [lmap row $two_level_rows {lreplace $row 4 4}]
     expect_failure [vmax [list -dir $path -netlist $two_level_deck]] "xdut.nwell"
+}
+
+test "bulk node absent from the raw file fails" {
+    set path [folder absent_bulk]
+    write_raw [file join $path vmax.raw] [lreplace $gate_bulk_names 8 8] \
+        [lmap row $gate_bulk_rows {lreplace $row 8 8}]
+    expect_failure [vmax [list -dir $path -netlist $gate_bulk_deck]] "node b2 (terminal b of XM2)"
+}
+
+test "ascii raw with a garbled value fails" {
+    set path [folder ascii_garbled]
+    set raw [file join $path vmax.raw]
+    write_raw $raw $gate_bulk_names $gate_bulk_rows ascii
+    set channel [open $raw r]
+    set text [read $channel]
+    close $channel
+    set channel [open $raw w]
+    puts -nonewline $channel [regsub {4\.10*e\+00} $text {4.1e+0O}]
+    close $channel
+    expect_failure [vmax [list -dir $path -netlist $gate_bulk_deck]] "not a real value"
 }
 
 test "netlist with no device fails" {

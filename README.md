@@ -137,7 +137,7 @@ The crossing corners live in `crossings/milldam_guard.crossings.toml`, which inc
 | `spice/milldam_guard.spice` | the top level, with the n-well diodes of the drawn wells and the estimated wire loads of the nets outside the stack |
 | `benches/` | one ngspice deck for each row of the specification and of the project's own rows, and one for each leaf block alone with its neighbours as loads (stack_drop, driver_delay, clamp_vctl, bias_unit, divider_ratio, comparator_delay); `stack_block.sp` is the drawn stack alone for `signoff/pass_stack.toml`, its controls fed through source impedances |
 | `crossings/` | the configuration with the crossing corners, for `make crossings` |
-| `scripts/vmax.tcl` | the largest \|Vgs\|, \|Vds\| and \|Vgd\| of every sg13_hv device over a run |
+| `scripts/vmax.tcl` | the largest \|Vgs\|, \|Vds\| and \|Vgd\| of every sg13_hv device over a run (`vmax_v`), and each device's largest \|Vgb\| with its \|Vgs\| and gate drive then (`vgb_max_v`, a report that no row judges) |
 | `scripts/crossings.tcl` | runs the block benches at the crossing corners and writes doc/crossings.md |
 | `scripts/merge_fingers.tcl` | merges the extraction's parallel MOS fingers and series resistor bars into one instance each |
 | `scripts/reduce_caps.tcl` | combines the extraction's parasitic capacitors per pair of nets, and moves coupling below 0.1 fF to VSS |
