@@ -16,6 +16,8 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 
 .control
 set num_threads=1
+* keep the device terminals, not the models' internal nodes, in the raw
+save nointernals
 echo running the rail ramp with the pin held at 0 V
 tran 20n 50u 0 20n uic
 write vmax.raw

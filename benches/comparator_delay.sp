@@ -17,8 +17,8 @@ xwellctl vctl 0 well_junction w=45e-6 l=45e-6
 xbias vctl 0 vbn vbp bias
 
 * the comparator, fed by the divider and loaded by the divider and the gate driver
-xdivider vpin 0 vctl cmp trim0 trim1 tap vref refuv uvok divider
-xuvcomp vctl 0 vbn refuv tap uvlow comparator
+xdivider vpin 0 vctl cmp trim0 trim1 tap vref refuv uvok uvtap divider
+xuvcomp vctl 0 vbn refuv uvtap uvlow comparator
 xcomparator vctl 0 vbn tap vref cmp comparator
 xdriver vctl 0 vbn vbp cmp con boost puon dison flag uvlow uvok gate_driver
 xstack vctl 0 vbn con boost puon dison stack_gates
@@ -38,6 +38,7 @@ xwire_dison dison 0 cparasitic c=40f
 xwire_trim0 trim0 0 cparasitic c=20f
 xwire_trim1 trim1 0 cparasitic c=20f
 xwire_refuv refuv 0 cparasitic c=20f
+xwire_uvtap uvtap 0 cparasitic c=20f
 xwire_uvlow uvlow 0 cparasitic c=20f
 xwire_uvok uvok 0 cparasitic c=30f
 

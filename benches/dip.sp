@@ -18,6 +18,8 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 
 .control
 set num_threads=1
+* keep the device terminals, not the models' internal nodes, in the raw
+save nointernals
 echo running power-up and the dip
 tran 10n 90u 0 10n uic
 write vmax.raw

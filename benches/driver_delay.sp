@@ -22,8 +22,8 @@ xbias vctl 0 vbn vbp bias
 
 * the gate driver, fed by the comparator, loaded by the pass stack's gates and 1 pF on FLAG
 xcomparator vctl 0 vbn inp vref cmp comparator
-xdivider vpin 0 vctl cmp trim0 trim1 tap vref refuv uvok divider
-xuvcomp vctl 0 vbn refuv tap uvlow comparator
+xdivider vpin 0 vctl cmp trim0 trim1 tap vref refuv uvok uvtap divider
+xuvcomp vctl 0 vbn refuv uvtap uvlow comparator
 xdriver vctl 0 vbn vbp cmp con boost puon dison flag uvlow uvok gate_driver
 xstack vctl 0 vbn con boost puon dison stack_gates
 xcflag flag 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
@@ -43,6 +43,7 @@ xwire_flag flag 0 cparasitic c=20f
 xwire_trim0 trim0 0 cparasitic c=20f
 xwire_trim1 trim1 0 cparasitic c=20f
 xwire_refuv refuv 0 cparasitic c=20f
+xwire_uvtap uvtap 0 cparasitic c=20f
 xwire_uvlow uvlow 0 cparasitic c=20f
 xwire_uvok uvok 0 cparasitic c=30f
 

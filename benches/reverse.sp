@@ -40,6 +40,8 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 
 .control
 set num_threads=1
+* keep the device terminals, not the models' internal nodes, in the raw
+save nointernals
 set appendwrite
 
 * A pin ramp cannot stand in for the operating point: ngspice 45 stops every

@@ -22,6 +22,8 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 
 .control
 set num_threads=1
+* keep the device terminals, not the models' internal nodes, in the raw
+save nointernals
 echo running the 0 to -5 V ramp
 tran 50n 30u 0 50n uic
 write vmax.raw

@@ -23,6 +23,8 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 
 .control
 set num_threads=1
+* keep the device terminals, not the models' internal nodes, in the raw
+save nointernals
 echo running the plug to -5 V and the return to the supply
 tran 50n 80u 0 50n uic
 write vmax.raw

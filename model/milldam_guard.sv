@@ -15,7 +15,7 @@
 // Equations (a parameter set a corner, written by scripts/model.tcl from block runs):
 //   tap       = VPIN * ratio(code, cmp)                the divider, hysteresis segment on cmp
 //   cmp rises when tap >= VREF + VOS_RISE, falls when tap < VREF + VOS_FALL
-//   alive     = VPIN * RATIO_MID >= UV_RATIO * VREF     the undervoltage release
+//   alive     = VPIN * UV_TAP_RATIO >= UV_RATIO * VREF  the undervoltage release
 //   on        = alive and not cmp, rising after T_ON and falling after T_CUT
 //   VRAIL     = max(VPIN - I_LOAD * R_ON, 0) while on, else 0
 //   FLAG      = cmp and alive, rising after T_FLAG_ON and falling after T_FLAG_OFF
@@ -33,6 +33,7 @@ module milldam_guard #(
     parameter real RATIO_TRIM1 = 0.0,   // TRIM1 tied low
     parameter real RATIO_BOTH  = 0.0,   // both tied low
     parameter real UV_RATIO    = 0.0,   // undervoltage reference / VREF
+    parameter real UV_TAP_RATIO = 0.0,  // undervoltage tap / pin, mid code
     parameter real VOS_RISE    = 0.0,   // comparator input offset rising, V
     parameter real VOS_FALL    = 0.0,   // comparator input offset falling, V
     parameter real R_ON        = 0.0,   // pin to rail at 10 mA, ohm
@@ -91,7 +92,7 @@ module milldam_guard #(
 
     // comparator with its hysteresis, and the undervoltage release
     always @(VPIN or VREF or t0 or t1) begin
-        alive = (VPIN * RATIO_MID >= UV_RATIO * VREF) && (VREF > 0.0);
+        alive = (VPIN * UV_TAP_RATIO >= UV_RATIO * VREF) && (VREF > 0.0);
         if (!cmp && VPIN * ratio_of(t0, t1, 1'b0) >= VREF + VOS_RISE) cmp = 1'b1;
         else if (cmp && VPIN * ratio_of(t0, t1, 1'b1) < VREF + VOS_FALL) cmp = 1'b0;
         if (!alive) cmp = 1'b0;

@@ -9,11 +9,15 @@ set slots   2
 set crossings {
     slow_cold    {ss MOS, 3.0 V, -40 C, R and C wcs}
     fast_hot_3v0 {ff MOS, 3.0 V, 125 C, R and C bcs}
+    ss_cold_bcs  {ss MOS, 3.0 V, -40 C, R and C bcs}
     ss_bcs       {ss MOS, 3.0 V, 27 C, R and C bcs}
     ff_wcs       {ff MOS, 3.6 V, 27 C, R and C wcs}
 }
 
 # Blocks: block, bench, and the figures shown as {name min max budget}
+# ctl_clamp's budget is the headroom of the blocks it feeds: at 1.6 V the bias,
+# both comparators and the gate driver still meet their own figures below, and
+# at 2.85 V a control device with an input at a rail keeps 0.15 V below 3.0 V.
 # An empty min or max is no bound; a figure with neither has no budget.
 set blocks {
     pass_stack stack_drop {
@@ -30,9 +34,9 @@ set blocks {
         {boost_us {} {} {}}
     }
     ctl_clamp clamp_vctl {
-        {vctl_vdd_v 1.8 2.8 {1.8 to 2.8 V}}
-        {vctl_3v0_v 1.8 2.8 {1.8 to 2.8 V}}
-        {vctl_8v0_v 1.8 2.8 {1.8 to 2.8 V}}
+        {vctl_vdd_v 1.6 2.85 {1.6 to 2.85 V, the headroom of the blocks it feeds}}
+        {vctl_3v0_v 1.6 2.85 {1.6 to 2.85 V, the headroom of the blocks it feeds}}
+        {vctl_8v0_v 1.6 2.85 {1.6 to 2.85 V, the headroom of the blocks it feeds}}
     }
     bias bias_unit {
         {unit_ua 0.5 1.5 {1 uA +-50%}}

@@ -11,6 +11,7 @@
 # | Parameter              | From                                                      |
 # |------------------------|-----------------------------------------------------------|
 # | RATIO_* , UV_RATIO     | benches/divider_ratio.sp: tap/pin at each code, REFUV/VREF |
+# | UV_TAP_RATIO           | benches/divider_ratio.sp: UVTAP/pin at the mid code        |
 # | VOS_RISE, VOS_FALL     | benches/comparator_delay.sp: input offsets                 |
 # | R_ON                   | benches/stack_drop.sp: drop at 10 mA                       |
 # | T_FLAG_ON, T_FLAG_OFF  | comparator delay plus benches/driver_delay.sp's FLAG delays |
@@ -75,8 +76,11 @@ deck divider divider_ratio "meas tran vref_v avg v(vref) from=18u to=20u" {
     "meas tran refuv_v avg v(refuv) from=18u to=20u"
     "let uv_ratio = refuv_v / vref_v"
     "echo \"uv_ratio = $&uv_ratio\""
+    "let uvtap_of_pin = v(uvtap)/v(vpin)"
+    "meas tran uv_tap_ratio avg uvtap_of_pin from=18u to=20u"
+    "echo \"uv_tap_ratio = $&uv_tap_ratio\""
 }
-set d [run divider {ratio_mid ratio_hyst ratio_trim0 ratio_trim1 ratio_both uv_ratio}]
+set d [run divider {ratio_mid ratio_hyst ratio_trim0 ratio_trim1 ratio_both uv_ratio uv_tap_ratio}]
 deck comparator comparator_delay
 set c [run comparator {offset_rise_mv offset_fall_mv delay_ns}]
 deck driver driver_delay
@@ -105,6 +109,7 @@ set p [dict create \
     RATIO_MID [dict get $d ratio_mid] RATIO_HYST [dict get $d ratio_hyst] \
     RATIO_TRIM0 [dict get $d ratio_trim0] RATIO_TRIM1 [dict get $d ratio_trim1] \
     RATIO_BOTH [dict get $d ratio_both] UV_RATIO [dict get $d uv_ratio] \
+    UV_TAP_RATIO [dict get $d uv_tap_ratio] \
     VOS_RISE [expr {[dict get $c offset_rise_mv] / 1000.0}] \
     VOS_FALL [expr {[dict get $c offset_fall_mv] / 1000.0}] \
     R_ON [expr {[dict get $s drop_mv] / 1000.0 / 10e-3}] \

@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval vmax {
-    variable usage "usage: tclsh scripts/vmax.tcl ?-dir DIR? ?-netlist run.sp? ?-raw vmax.raw?"
+    variable usage "usage: tclsh scripts/vmax.tcl ?-dir DIR? ?-netlist run.sp? ?-raw vmax.raw? ?-remove 0|1?"
 
     # The devices whose |Vgs|, |Vds| and |Vgd| are checked, and |Vgb| reported.
     variable devices {sg13_hv_nmos sg13_hv_pmos}
@@ -621,7 +621,7 @@ proc vmax::gate_bulk {devices tables raw} {
 proc vmax::options {arguments} {
     variable usage
     global env
-    set options [dict create -dir "" -netlist run.sp -raw vmax.raw]
+    set options [dict create -dir "" -netlist run.sp -raw vmax.raw -remove 0]
     if {[info exists env(SIGNOFF_DIR)]} {
         dict set options -dir $env(SIGNOFF_DIR)
     }
@@ -633,6 +633,9 @@ proc vmax::options {arguments} {
             fail "unknown option $option; $usage"
         }
         dict set options $option $value
+    }
+    if {[dict get $options -remove] ni {0 1}} {
+        fail "-remove takes 0 or 1, not [dict get $options -remove]; $usage"
     }
     if {[dict get $options -dir] eq ""} {
         fail "no run folder: set SIGNOFF_DIR or give -dir; $usage"
@@ -679,6 +682,12 @@ proc vmax::main {arguments} {
             [dict get $row path] [dict get $row model] [dict get $row vgb] \
             [dict get $row vgs] [dict get $row drive] $place \
             [dict get $row gate] [dict get $row vg] [dict get $row bulk] [dict get $row vb]]
+    }
+
+    # Remove the raw file once every figure is printed, if asked; a run that
+    # fails keeps it for you to read.
+    if {[dict get $options -remove]} {
+        file delete $raw
     }
 }
 

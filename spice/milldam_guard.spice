@@ -7,11 +7,11 @@ xclamp VPIN VCTL VSS NW2 ctl_clamp
 xbias VCTL VSS VBN VBP bias
 
 * trip sensing
-xdivider VPIN VSS VCTL CMP TRIM0 TRIM1 TAP VREF REFUV UVOK divider
+xdivider VPIN VSS VCTL CMP TRIM0 TRIM1 TAP VREF REFUV UVOK UVTAP divider
 xcomparator VCTL VSS VBN TAP VREF CMP comparator
 
 * undervoltage sensing
-xuvcomp VCTL VSS VBN REFUV TAP UVLOW comparator
+xuvcomp VCTL VSS VBN REFUV UVTAP UVLOW comparator
 
 * gate drive and pass stack
 xdriver VCTL VSS VBN VBP CMP CON BOOST PUON DISON FLAG UVLOW UVOK gate_driver
@@ -45,6 +45,7 @@ xwire_vbn VBN VSS cparasitic c=120f
 xwire_vbp VBP VSS cparasitic c=20f
 xwire_tap TAP VSS cparasitic c=20f
 xwire_refuv REFUV VSS cparasitic c=20f
+xwire_uvtap UVTAP VSS cparasitic c=20f
 xwire_uvlow UVLOW VSS cparasitic c=20f
 xwire_uvok UVOK VSS cparasitic c=30f
 xwire_vref VREF VSS cparasitic c=20f

@@ -409,6 +409,44 @@ test "|Vgb| ties keep the netlist's order" {
     }
 }
 
+test "the raw file is removed after the figures with -remove 1" {
+    set path [folder remove_after]
+    set raw [file join $path vmax.raw]
+    write_raw $raw $two_level_names $two_level_rows
+    set result [vmax [list -dir $path -netlist $two_level_deck -remove 1]]
+    expect_figure $result 4.1000 $two_level_line
+    expect_vgb $result 3.7000 $two_level_vgb
+    if {[file exists $raw]} {
+        error "the raw file is still there"
+    }
+}
+
+test "the raw file is kept by default" {
+    set path [folder keep_default]
+    set raw [file join $path vmax.raw]
+    write_raw $raw $two_level_names $two_level_rows
+    expect_figure [vmax [list -dir $path -netlist $two_level_deck]] 4.1000 $two_level_line
+    if {![file exists $raw]} {
+        error "the raw file was removed"
+    }
+}
+
+test "the raw file is kept when the run fails, even with -remove 1" {
+    set path [folder remove_on_failure]
+    set raw [file join $path vmax.raw]
+    write_raw $raw {time v(xdut.nowhere)} {{0 0.0} {1e-6 1.0}}
+    expect_failure [vmax [list -dir $path -netlist $two_level_deck -remove 1]] "is not in"
+    if {![file exists $raw]} {
+        error "the raw file was removed"
+    }
+}
+
+test "a -remove value other than 0 or 1 fails" {
+    set path [folder remove_garbled]
+    write_raw [file join $path vmax.raw] $two_level_names $two_level_rows
+    expect_failure [vmax [list -dir $path -netlist $two_level_deck -remove yes]] "takes 0 or 1"
+}
+
 test "missing raw file fails" {
     set path [folder no_raw]
     expect_failure [vmax [list -dir $path -netlist $two_level_deck]] "no raw file"

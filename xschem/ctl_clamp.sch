@@ -7,12 +7,14 @@ E {}
 T {Control supply clamp} -260 -420 0 0 0.5 0.5 {}
 T {about 100 kOhm: 10 uA of control path at 3.3 V, and 44 uA into the pin at -5 V} 60 -220 0 0 0.2 0.2 {}
 T {two PMOS diodes, each in its own well, and one NMOS diode:
-VCTL stays within 1.8 to 2.8 V from 3.0 to 8 V at every corner.
+VCTL stays within 1.6 to 2.85 V from 3.0 to 8 V at every corner and crossing.
 The top well pins VCTL a diode below VSS under reverse supply.
 M2's well is its source NW2, a port, so the level above gives it
 its well diode; in the VCTL well its body effect took VCTL to 3.07 V
 at 8 V, slow_cold} 60 -80 0 0 0.2 0.2 {}
-T {wide and short: the stack takes up to 55 uA at 8 V} 60 60 0 0 0.2 0.2 {}
+T {wide and short: the stack takes up to 55 uA at 8 V.
+PMOS at 24 um: 20 um left VCTL at 2.879 V at 8 V (ss, -40 C, bcs),
+25 um took it to 1.612 V at 3.0 V (ff, 125 C, bcs)} 60 60 0 0 0.2 0.2 {}
 T {5 MOhm bleeder: under reverse supply it holds NW2 near VSS
 instead of 0.3 V below it, so the well stays off and short of the
 0.255 V point where ngspice stops; 0.3 uA past M2 and M3 in operation} 260 20 0 0 0.2 0.2 {}
@@ -25,12 +27,12 @@ C {iopin.sym} -240 -250 0 0 {name=p4 lab=NW2}
 C {sg13g2_pr/rhigh.sym} 0 -200 0 0 {name=R1 w=1e-6 l=70e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=VPIN}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=VCTL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=M1 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=M1 l=0.5u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 2 0 {name=l3 lab=VCTL}
 C {lab_pin.sym} -20 -60 0 0 {name=l4 lab=NW2}
 C {lab_pin.sym} 20 -30 2 0 {name=l5 lab=NW2}
 C {lab_pin.sym} 20 -60 2 0 {name=l6 lab=VCTL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 60 0 0 {name=M2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 60 0 0 {name=M2 l=0.5u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 2 0 {name=l7 lab=NW2}
 C {lab_pin.sym} -20 60 0 0 {name=l8 lab=n2}
 C {lab_pin.sym} 20 90 2 0 {name=l9 lab=n2}

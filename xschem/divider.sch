@@ -6,7 +6,9 @@ S {}
 E {}
 T {Trip divider} -300 -560 0 0 0.5 0.5 {}
 T {about 500 kOhm of rppd: 6.6 uA at 3.3 V. TAP is 0.3141 of VPIN at mid code,
-so 1.20 V at a 3.82 V pin. All segments are rppd, so the ratio holds over corners.} 120 -460 0 0 0.2 0.2 {}
+so 1.20 V at a 3.82 V pin. All segments are rppd, so the ratio holds over corners.
+RT is cut in two at UVTAP, 0.44 of VPIN at mid code, for the undervoltage comparator:
+at its 2.4 V release UVTAP is 1.06 V, where that comparator's tail keeps 0.3 V at slow_cold.} 120 -460 0 0 0.2 0.2 {}
 T {trim and hysteresis segments sit at the bottom, where a switch sees under 0.1 V:
 RA (one 40 mV step) is shorted when TRIM0 is tied low, RC (two steps) is in only when
 TRIM1 is tied low, RH (75 mV of hysteresis) is in only while CMP is high.
@@ -22,8 +24,12 @@ C {opin.sym} -260 -300 0 0 {name=p7 lab=TAP}
 C {ipin.sym} -260 -270 0 0 {name=p8 lab=VREF}
 C {opin.sym} -260 -240 0 0 {name=p9 lab=REFUV}
 C {ipin.sym} -260 -210 0 0 {name=p10 lab=UVOK}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RT w=1e-6 l=1326.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=VPIN}
+C {opin.sym} -260 -180 0 0 {name=p11 lab=UVTAP}
+C {sg13g2_pr/rppd.sym} 0 -480 0 0 {name=RT1 w=1e-6 l=1081.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -510 0 0 {name=l1 lab=VPIN}
+C {lab_pin.sym} 0 -450 0 0 {name=l1b lab=UVTAP}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RT2 w=1e-6 l=244.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -430 0 0 {name=l1c lab=UVTAP}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=TAP}
 C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=RB w=1e-6 l=596.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -290 0 0 {name=l3 lab=TAP}
@@ -83,17 +89,17 @@ C {lab_pin.sym} 780 680 0 0 {name=l44 lab=CMP}
 C {lab_pin.sym} 820 710 2 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 820 680 2 0 {name=l46 lab=VSS}
 T {Undervoltage reference} 900 -560 0 0 0.3 0.3 {}
-T {REFUV is 0.653 of VREF, so the undervoltage comparator, TAP against REFUV, trips at
-a pin of 2.5 V; 10 MOhm of rhigh load the reference's 10 kOhm by 0.1%, 4 mV of trip.
-SU shorts RU3 while UVOK is high: 0.627 of VREF, 100 mV of hysteresis at the pin,
-so the comparator does not chatter on a slow ramp; SU sees under 0.1 V} 1200 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=RU1 w=0.5e-6 l=1276e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {REFUV is 0.917 of VREF, so the undervoltage comparator, UVTAP against REFUV, closes at
+a pin of 2.5 V; 10 MOhm of rhigh load the reference's 10 kOhm by 0.1%, 3 mV of trip.
+SU shorts RU3 while UVOK is high: 0.880 of VREF, a release at 2.4 V, 100 mV of hysteresis,
+so the comparator does not chatter on a slow ramp; SU sees 0.37 V while off, under 10 mV on} 1200 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=RU1 w=0.5e-6 l=306.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -430 0 0 {name=l40 lab=VREF}
 C {lab_pin.sym} 900 -370 0 0 {name=l41 lab=REFUV}
-C {sg13g2_pr/rhigh.sym} 900 -260 0 0 {name=RU2 w=0.5e-6 l=2145e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 -260 0 0 {name=RU2 w=0.5e-6 l=2246e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -290 0 0 {name=l42 lab=REFUV}
 C {lab_pin.sym} 900 -230 0 0 {name=l43 lab=RUM}
-C {sg13g2_pr/rhigh.sym} 900 -120 0 0 {name=RU3 w=0.5e-6 l=255e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 -120 0 0 {name=RU3 w=0.5e-6 l=1123e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -150 0 0 {name=l44 lab=RUM}
 C {lab_pin.sym} 900 -90 0 0 {name=l45 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -120 0 0 {name=SU l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -169,6 +169,17 @@ When the pin came back from -5 V to 3.0 V in 10 us (reverse_recovery, slow_cold,
 Cause: VCTL rises at about 1 V/us from -0.77 V there. NA followed it through RU's 4 MOhm alone and lagged by 0.4 V, and below about 1.4 V of VCTL the Schmitt's 0.3u/10u devices cannot drive NAB at all, so NAB rode up with VCTL on its junction capacitance and NR read ready.
 Fix: CNA, 0.49 pF of cap_cmim from VCTL to NA, carries NA up with VCTL (lag 0.1 V), and SNX, a 1u/1u NMOS from NAB to VSS gated by NA, pulls NAB down as soon as NA is a threshold above VSS, so NR holds CON off until the bias runs. With the bias running NA sits near VSS and SNX is off. CON now stays below 0.08 V through the return at slow_cold (reverse_recovery, signoff sim 2026-12-23). Tried first: CNA alone kept the pulse (NAB still rode up); CNA with 5 MOhm of rhigh from NAB to VSS removed it, but the Schmitt's 0.3u/10u pull-up then lost to the resistor at fast_hot, the switch never closed (drop 5.7 V) and CON toggled 29 times on the 1 ms ramp at slow_hot (signoff run, 2026-12-23).
 
+### VCTL past its headroom at an 8 V pin, slow and cold with fast passives
+With the pin at 8 V at ss, -40 C and bcs passives, a crossing that no run covered, ctl_clamp held VCTL at 2.879 V (clamp_vctl, signoff sim on the crossings configuration, 2026-12-23), above the 2.85 V that keeps a control device with an input at a rail 0.15 V under 3.0 V.
+Cause: the feed is a resistor, so its current grows about fourfold from a 3.0 V to an 8 V pin, and at the top end the 20 um PMOS diodes run in strong inversion, where their overdrive grows with the square root of the current. Slow cold devices and a low-resistance feed add the largest threshold to the largest current.
+Tried, as clamp_vctl at the three crossings that bound VCTL (8 V at ss, -40 C, bcs; 3.0 V at ff, 125 C, bcs; 3.0 V at ff, 27 C, wcs): the NMOS diode at twice its width gave 2.825 and 1.607 V; both PMOS diodes at 1.5 and 2 times their width took the 3.0 V end to 1.589 and 1.555 V, under the 1.6 V the blocks are shown to run on; at 1.25 times, 2.827 and 1.612 V.
+Fix: both PMOS diodes at 24 um (1.2 times): 2.836 V at the top crossing and 1.616 V at the bottom one (make crossings, 2026-12-23). The budget in scripts/crossings.tcl is now the headroom of the blocks it feeds, 1.6 to 2.85 V, and every block meets its own figures at every crossing.
+
+### The undervoltage comparator's tail starved at slow_cold
+The undervoltage comparator compared REFUV, 0.653 of VREF, with the trip tap, so both its inputs sat near 0.75 V where it switches, and at slow_cold its tail node was left at 52 mV, near what the tail sink needs to stay saturated.
+Cause: the trip tap is 0.314 of the pin, so at a 2.4 V pin it is 0.75 V, and the input pair's gate-source voltage at slow_cold takes nearly all of it.
+Fix: the divider's top segment RT is cut in two at UVTAP, 0.44 of the pin at the mid code, and REFUV is 0.917 of VREF (0.880 while SU shorts RU3), so the comparator switches with its inputs near 1.06 V. Its tail keeps 267 mV at slow_cold and 333 mV at tt (undervoltage, signoff sim 2026-12-23). The trip tap and its ratio are unchanged: RT's two parts add up to its old length.
+
 ### Clamp well forward-biased under reverse supply
 At -5 V NW2, M2's own well, sat 0.30 V below VSS at tt: M1's leakage to VCTL beat its well junction, which then conducted. In a fall of the pin it crept across ngspice's 0.255 V stopping point.
 Fix: 5 MOhm of rhigh from NW2 to VSS. NW2 now sits 0.04 to 0.17 V below VSS at -5 V over the corners (reverse, schematic, 2026-12-23); in operation the bleeder takes 0.3 uA past M2 and M3, and function, trip, powerup_fast and stress_sweep give the same figures as before.
@@ -183,6 +194,15 @@ Fix: every bench that powers the switch from its supply now takes the corner's v
 With the global shunt gone, the DC walk of the pin from 0 to -5 V stopped at the first step below 0 V at tt, slow_cold and fast_hot (rail held at 3.3 V), after gmin stepping, source stepping and the transient operating point failed; an operating point taken at -5 V from scratch also failed at tt and slow_cold.
 Cause: once VCTL falls below VSS every device of the control path is off, so the nodes of the gate driver, comparator, divider straps and bias see only leakage, 1e-20 A or less at slow_cold. The DC matrix is singular there in double precision: dynamic gmin stepping converged down to 1 pS on every node and failed at the last step without it, a 1 pS shunt let the walk through and 0.1 pS did not, and a 1 pS probe on the control nodes or the pass stack's pull-down nodes alone was not enough. xdut.xbias.tap1 and xdut.xstack.kd, which the singular-matrix warnings name, lie on rppd and rhigh strings and have a DC path; the warnings come from the divergence. Leaks in the control blocks would need resistors of a teraohm, far beyond the kit's.
 Fix: the reverse bench starts from an operating point at -5 V that holds the control path's nodes at 0 V, the charge they had unpowered, solves every node of the pass stack, and then lets the held nodes go for 20 us. Where a DC walk converges (slow_hot, fast_hot, and tt with the rail at 0 V) the currents agree to four digits and vmax to 0.1 mV at slow_hot. Holding the pull-down stacks' nodes as well gave 2.95 V on BD1 at the first instant, an artefact of D1C held at 0 V; they are left free. All four corners run (reverse, schematic, 2026-12-23): 0.129 to 0.306 mA with the rail at 0 V, 0.159 to 0.381 mA with it at 3.3 V, vmax 2.836 to 2.854 V.
+
+### The start-up bench judged on stale loads
+benches/startup.sp built the bias on a copy of the loads the control path had when it was written: 54 unit gates on VBN where the netlists hold 62, 5 units drawn from VCTL where the path takes about 10, and 6 unit PMOS gates on VBP where the netlist has a quarter of one. The locked row bias_startup was judged on that copy.
+Fix: the bench runs the whole top level, every block and the drawn stack, from all nodes at 0 V on the 10 us and the 1 ms ramp, and reads the unit current as the drain current of the bias block's own diode XM1 from the device, so no probe sits in the circuit. The 1 ms ramp takes steps of at most 50 ns, as powerup_slow does.
+
+### Run folders fill a small disk
+The CI run of the ramp benches stopped after 372 s with "No space left on device" inside signoff run.
+Cause: each bench with the vmax post step wrote every vector of the run to vmax.raw, and 1351 of its 1791 vectors were the PSP models' internal nodes (reverse_plug, 9.3 MB for 30 us). The long ramp benches and their mismatch samples multiplied that.
+Fix: those benches save with `save nointernals`, which keeps every node and source current and drops the models' internal nodes: 440 vectors, 2.3 MB for reverse_plug, with vmax_v and vgb_max_v unchanged (2.4472 and 4.5245 V at tt). scripts/vmax.tcl stops with an error if a terminal node it needs is missing from the raw file.
 
 ## Layout
 
@@ -256,6 +276,14 @@ Fix: spice/well_junction_ngspice45.spice, a stand-in for the junction that carri
 ### Timestep stops in powerup_slow at slow_cold
 With CNA in the ready detector, powerup_slow at slow_cold stopped at 838.2 us with the pin at 2.51 V, where the boost one-shot's DLYB falls and BOOST ends within nanoseconds; with the resistor tried on NAB it stopped at 833.3 us, where NAB rises through the NR inverter and CON, PUON and DISON switch. Both are the Newton divergence of "Timestep failures at fast logic edges": the bench took steps of up to 200 ns, and a step of 45 to 120 ns landed on the edge. With at most 100 ns it still stopped at the boost's end; with at most 50 ns it runs (83 s at slow_cold instead of 27 s).
 Fix: powerup_slow takes steps of at most 50 ns. No tolerance is changed.
+
+### Timestep stops in supply_sequence at slow_cold
+With ctl_clamp's wider diodes and the undervoltage comparator on UVTAP, supply_sequence at slow_cold stopped at 9.38 us ("Timestep too small", trouble named on W1's junction), with the pin at 2.81 V on its first rise: NA of the ready detector was falling, NAB rising at 5 V/us through the Schmitt's flip, and NR about to fall and close the switch. `set ngdebug` showed the Newton iterate turning to NaN at vpin, the divergence of "Timestep failures at fast logic edges"; the bench took steps of up to 20 ns then. With at most 15 ns it passed that edge and stopped at 261 us on the return from -5 V; with at most 10 ns it runs to its end (73 s at slow_cold instead of about 40 s; signoff sim and ngspice on the run folder, 2026-12-23). KLU instead of Sparse 1.3 gave the same figures 5% faster and was not taken up.
+Fix: supply_sequence takes steps of at most 10 ns, as it did before it was relaxed to 20 ns. No tolerance is changed.
+
+### Timestep stop in reverse_ramp_loaded at slow_cold
+With the undervoltage comparator on UVTAP, reverse_ramp_loaded at slow_cold stopped at 8.24 us of its power-up ("Timestep too small", trouble named on W1's junction), with the pin at 2.47 V, where that comparator's first stage was falling at 5 V/us to close the switch. The bench took steps of up to 50 ns. On the run folder with ngspice: at most 40 ns stopped as well, at most 30 ns and 20 ns ran to the end with the same figures (0.129 mA at -5 V), in 11 and 13 s (2026-12-23). The plug and the recovery ran at 50 ns at slow_cold, slow_hot and fast_hot.
+Fix: reverse_ramp_loaded takes steps of at most 20 ns. No tolerance is changed.
 
 ### Minimum-size antenna diodes crawl
 The kit's 0.78 um dantenna on a string tap made the whole circuit take picosecond steps near 0.1 V of pin voltage.
