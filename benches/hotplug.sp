@@ -21,7 +21,9 @@ set num_threads=1
 * keep the device terminals, not the models' internal nodes, in the raw
 save nointernals
 echo running the 0 to 8 V ramp
-tran 10n 40u 0 10n uic
+* Steps of at most 20 ns, the longest tried at which every corner and sample
+* ran with the figures of 10 ns steps (doc/failures.md)
+tran 20n 40u 0 20n uic
 write vmax.raw
 meas tran rail_peak_v max v(vrail)
 echo "rail_peak_v = $&rail_peak_v"

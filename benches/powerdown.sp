@@ -21,7 +21,9 @@ set num_threads=1
 * keep the device terminals, not the models' internal nodes, in the raw
 save nointernals
 echo running power-up and the power-down
-tran 10n 80u 0 10n uic
+* Steps of at most 20 ns, the longest tried at which every corner ran with
+* the figures of 10 ns steps (doc/failures.md)
+tran 20n 80u 0 20n uic
 write vmax.raw
 
 * judge completion from this run's own time axis

@@ -21,7 +21,9 @@ set num_threads=1
 * keep the device terminals, not the models' internal nodes, in the raw
 save nointernals
 echo running the release
-tran 20n 120u 0 20n uic
+* Steps of at most 30 ns, the longest tried at which every corner and sample
+* ran with the figures of 20 ns steps (doc/failures.md)
+tran 30n 120u 0 30n uic
 write vmax.raw
 
 * count from the pin falling through 3.9 V to the last time the rail was 200 mV short

@@ -25,10 +25,7 @@ set num_threads=1
 * keep the device terminals, not the models' internal nodes, in the raw
 save nointernals
 echo running power-up and the fall to -5 V
-* Steps of at most 20 ns: with 40 and 50 ns a step landed on the undervoltage
-* comparator's edge at power-up at slow_cold and Newton diverged there
-* (doc/failures.md)
-tran 50n 60u 0 20n uic
+tran 50n 60u 0 50n uic
 write vmax.raw
 
 * judge completion from this run's own time axis

@@ -21,7 +21,9 @@ set num_threads=1
 * keep the device terminals, not the models' internal nodes, in the raw
 save nointernals
 echo running power-up and the step
-tran 20n 70u 0 20n uic
+* Steps of at most 30 ns, the longest tried at which every corner and sample
+* ran with the figures of 20 ns steps (doc/failures.md)
+tran 30n 70u 0 30n uic
 write vmax.raw
 
 * take the rail peak after the step starts

@@ -21,7 +21,10 @@ set num_threads=1
 * keep the device terminals, not the models' internal nodes, in the raw
 save nointernals
 echo running the 0 to 8 V sweep
-tran 50n 250u 0 50n uic
+* Steps of at most 30 ns: with 40 and 50 ns a step landed on the undervoltage
+* comparator's edge at power-up in mismatch samples at slow_cold, and Newton
+* diverged there (doc/failures.md)
+tran 50n 250u 0 30n uic
 
 * write every node for the worst-device-voltage script
 write vmax.raw

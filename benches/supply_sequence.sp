@@ -26,10 +26,7 @@ set num_threads=1
 * keep the device terminals, not the models' internal nodes, in the raw
 save nointernals
 echo running the supply sequence
-* Steps of at most 10 ns: with 20 ns a step landed on the ready detector's
-* edge at power-up at slow_cold, with 15 ns on the return from -5 V, and
-* Newton diverged there (doc/failures.md)
-tran 20n 300u 0 10n uic
+tran 20n 300u 0 20n uic
 write vmax.raw
 
 * judge completion from this run's own time axis

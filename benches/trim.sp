@@ -25,7 +25,9 @@ set num_threads=1
 
 * run mid code, then each strap code, reading the pin at the comparator edge
 echo running mid code
-tran 20n 80u 0 20n uic
+* Steps of at most 30 ns, the longest tried at which every corner ran with the
+* figures of 20 ns steps (doc/failures.md)
+tran 30n 80u 0 30n uic
 let above = v(xdut.cmp) - v(xdut.vctl)/2
 meas tran t_mid when above=0 rise=1 from=40u
 meas tran trip_mid find v(vpin) at=$&t_mid
@@ -34,7 +36,7 @@ destroy all
 
 echo running TRIM0 tied low
 alter rstrap0 1
-tran 20n 80u 0 20n uic
+tran 30n 80u 0 30n uic
 let above = v(xdut.cmp) - v(xdut.vctl)/2
 meas tran t_0 when above=0 rise=1 from=40u
 meas tran trip_0 find v(vpin) at=$&t_0
@@ -44,7 +46,7 @@ destroy all
 echo running TRIM1 tied low
 alter rstrap0 1e12
 alter rstrap1 1
-tran 20n 80u 0 20n uic
+tran 30n 80u 0 30n uic
 let above = v(xdut.cmp) - v(xdut.vctl)/2
 meas tran t_1 when above=0 rise=1 from=40u
 meas tran trip_1 find v(vpin) at=$&t_1
@@ -53,7 +55,7 @@ destroy all
 
 echo running both straps tied low
 alter rstrap0 1
-tran 20n 80u 0 20n uic
+tran 30n 80u 0 30n uic
 let above = v(xdut.cmp) - v(xdut.vctl)/2
 meas tran t_2 when above=0 rise=1 from=40u
 meas tran trip_2 find v(vpin) at=$&t_2

@@ -23,7 +23,10 @@ set num_threads=1
 * keep the device terminals, not the models' internal nodes, in the raw
 save nointernals
 echo running the trip ramps
-tran 50n 88u 0 50n uic
+* Steps of at most 30 ns: with 40 and 50 ns a step landed on the undervoltage
+* comparator's edge at power-up in mismatch samples at slow_cold, and Newton
+* diverged there (doc/failures.md)
+tran 50n 88u 0 30n uic
 write vmax.raw
 
 * read the pin where the comparator output crosses half of VCTL, up and down

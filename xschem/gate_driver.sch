@@ -265,6 +265,12 @@ C {lab_pin.sym} 660 -150 2 0 {name=lSNXd lab=NAB}
 C {lab_pin.sym} 620 -120 0 0 {name=lSNXg lab=NA}
 C {lab_pin.sym} 660 -90 2 0 {name=lSNXs lab=VSS}
 C {lab_pin.sym} 660 -120 2 0 {name=lSNXb lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 780 -120 0 0 {name=CNB model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 780 -150 0 0 {name=lCNBt lab=NAB}
+C {lab_pin.sym} 780 -90 0 0 {name=lCNBb lab=VSS}
+T {CNB (74 fF) slows the Schmitt's flip at NAB to tens of
+nanoseconds, so the step control follows it; with NAB flipping at
+7 V/us, Newton diverged on that edge at slow_cold (doc/failures.md)} 820 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -220 0 0 {name=NRN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -250 2 0 {name=lNRNd lab=NR}
 C {lab_pin.sym} 740 -220 0 0 {name=lNRNg lab=NAB}

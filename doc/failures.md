@@ -277,13 +277,14 @@ Fix: spice/well_junction_ngspice45.spice, a stand-in for the junction that carri
 With CNA in the ready detector, powerup_slow at slow_cold stopped at 838.2 us with the pin at 2.51 V, where the boost one-shot's DLYB falls and BOOST ends within nanoseconds; with the resistor tried on NAB it stopped at 833.3 us, where NAB rises through the NR inverter and CON, PUON and DISON switch. Both are the Newton divergence of "Timestep failures at fast logic edges": the bench took steps of up to 200 ns, and a step of 45 to 120 ns landed on the edge. With at most 100 ns it still stopped at the boost's end; with at most 50 ns it runs (83 s at slow_cold instead of 27 s).
 Fix: powerup_slow takes steps of at most 50 ns. No tolerance is changed.
 
-### Timestep stops in supply_sequence at slow_cold
-With ctl_clamp's wider diodes and the undervoltage comparator on UVTAP, supply_sequence at slow_cold stopped at 9.38 us ("Timestep too small", trouble named on W1's junction), with the pin at 2.81 V on its first rise: NA of the ready detector was falling, NAB rising at 5 V/us through the Schmitt's flip, and NR about to fall and close the switch. `set ngdebug` showed the Newton iterate turning to NaN at vpin, the divergence of "Timestep failures at fast logic edges"; the bench took steps of up to 20 ns then. With at most 15 ns it passed that edge and stopped at 261 us on the return from -5 V; with at most 10 ns it runs to its end (73 s at slow_cold instead of about 40 s; signoff sim and ngspice on the run folder, 2026-12-23). KLU instead of Sparse 1.3 gave the same figures 5% faster and was not taken up.
-Fix: supply_sequence takes steps of at most 10 ns, as it did before it was relaxed to 20 ns. No tolerance is changed.
+### Timestep stops at the ready detector's flip at slow_cold
+With ctl_clamp's wider diodes and the undervoltage comparator on UVTAP, runs at slow_cold stopped on the first power-up ("Timestep too small", trouble named on W1's junction): supply_sequence at 9.38 us (pin at 2.81 V) with steps of up to 20 ns, reverse_ramp_loaded at 8.24 us with up to 50 ns, and in the CI run of commit 35f6e5e mismatch sample 3 of trip and stress_sweep at 9.51 us (up to 50 ns) and sample 1 of release at 6.16 us (up to 20 ns). In each, NA of the ready detector was falling through SNX's threshold and NAB rising at 6 to 7 V/us through the Schmitt's flip, with NR about to fall and close the switch; `set ngdebug` showed the Newton iterate turning to NaN at vpin, the divergence of "Timestep failures at fast logic edges".
+Tried, on the run folders with ngspice (2026-12-23): supply_sequence at up to 15 ns passed that edge and stopped at 261 us on the return from -5 V, at up to 10 ns it ran through (73 s at slow_cold instead of about 40 s); reverse_ramp_loaded stopped at 40 ns and ran at 30 and 20 ns; KLU instead of Sparse 1.3 gave the same figures 5% faster. Step caps alone would have put CI's CPU time well past its budget: supply_sequence at 10 ns took 23 of the run's 92 minutes of simulation. A smaller SNX (0.3u/4u) moved the stop to 8.21 us; without SNX the trip sample ran through, but SNX holds CON off on the return from -5 V.
+Fix: CNB, 74 fF of cap_cmim from NAB to VSS, slows the Schmitt's regeneration at NAB to tens of nanoseconds, so the step control follows the flip. With it the trip and stress_sweep sample 3, the release sample 1, supply_sequence at 20 ns and reverse_ramp_loaded at 50 ns all run to their ends at slow_cold, with reverse_recovery's rail back in 2.69 us. No step cap or tolerance is changed for it.
 
-### Timestep stop in reverse_ramp_loaded at slow_cold
-With the undervoltage comparator on UVTAP, reverse_ramp_loaded at slow_cold stopped at 8.24 us of its power-up ("Timestep too small", trouble named on W1's junction), with the pin at 2.47 V, where that comparator's first stage was falling at 5 V/us to close the switch. The bench took steps of up to 50 ns. On the run folder with ngspice: at most 40 ns stopped as well, at most 30 ns and 20 ns ran to the end with the same figures (0.129 mA at -5 V), in 11 and 13 s (2026-12-23). The plug and the recovery ran at 50 ns at slow_cold, slow_hot and fast_hot.
-Fix: reverse_ramp_loaded takes steps of at most 20 ns. No tolerance is changed.
+### CPU time of the whole run past its budget
+The CI run of commit 35f6e5e took 15 min 38 s of wall time on 8 cores and 103.5 min of CPU time (user 101.8, system 1.7), over the 90 minutes that a 2-core machine can afford within CI's 120. Summed from the run folders' times, supply_sequence took 23 minutes of it at 10 ns steps, the 44 trip runs 12, step 7, release 6 and stress_sweep 5.
+Fix: with CNB (above) supply_sequence runs at 20 ns again. Each bench's cap was then set to the longest that ran every one of its rows' corners and samples with unchanged figures (signoff sim of each bench with all its rows, 2026-12-23): hotplug and powerdown from 10 to 20 ns, step, release and trim from 20 to 30 ns (trim shifts 34.33 to 37.41, -78.12 to -74.48 and -43.04 to -42.30 mV, as before), trip and stress_sweep from 50 to 30 ns, since 40 and 50 ns stopped at the undervoltage comparator's edge in samples 1 and 4 at slow_cold. Tried and kept at their caps: step_noload at 20 ns stopped at 41.76 us at slow_cold, at the trip in its step; function at 30 ns stopped at 64.3 us at slow_cold; reverse_fall_held at 20 ns printed 3.039 V at slow_hot where 10 ns steps give 2.947 V, and dip's rail time at slow_cold moved from 3.19 to 3.47 us, so both keep 10 ns.
 
 ### Minimum-size antenna diodes crawl
 The kit's 0.78 um dantenna on a string tap made the whole circuit take picosecond steps near 0.1 V of pin voltage.
