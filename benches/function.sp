@@ -4,7 +4,7 @@ Whole function: on at the corner supply, blocked at 5 V, on again after the rele
 .include spice/milldam_guard.spice
 
 * drive the pin through 1 ohm; the reference leads the pin and is applied through 10 kOhm
-vsupply supply 0 pwl(0 0 10u {vdd} 60u {vdd} 70u 5 110u 5 120u {vdd} 170u {vdd})
+vsupply supply 0 pwl(0 0 10u {vdd} 35u {vdd} 45u 5 70u 5 80u {vdd} 105u {vdd})
 rsupply supply vpin 1
 bref refsource 0 v = min(1.2, 0.6*v(supply))
 rref refsource vref 10k
@@ -19,18 +19,18 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 .control
 set num_threads=1
 echo running the function sequence
-tran 20n 170u 0 20n
+tran 20n 105u 0 20n
 
 * sample each phase at its end
-meas tran pin_on find v(vpin) at=55u
-meas tran rail_on find v(vrail) at=55u
-meas tran flag_on find v(flag) at=55u
-meas tran rail_off find v(vrail) at=105u
-meas tran flag_off find v(flag) at=105u
-meas tran vctl_off find v(xdut.vctl) at=105u
-meas tran pin_back find v(vpin) at=165u
-meas tran rail_back find v(vrail) at=165u
-meas tran flag_back find v(flag) at=165u
+meas tran pin_on find v(vpin) at=30u
+meas tran rail_on find v(vrail) at=30u
+meas tran flag_on find v(flag) at=30u
+meas tran rail_off find v(vrail) at=65u
+meas tran flag_off find v(flag) at=65u
+meas tran vctl_off find v(xdut.vctl) at=65u
+meas tran pin_back find v(vpin) at=100u
+meas tran rail_back find v(vrail) at=100u
+meas tran flag_back find v(flag) at=100u
 
 * judge the three phases
 let on_ok = ((pin_on - rail_on) lt 0.2) * (flag_on lt 0.4)

@@ -19,10 +19,10 @@ xdut vpin vrail 0 vref trim0 trim1 flag milldam_guard
 .control
 set num_threads=1
 echo running the 1 ms ramp
-* Steps of at most 50 ns: longer steps landed across the end of the boost
+* Steps of at most 40 ns: longer steps landed across the end of the boost
 * one-shot or the ready edge at slow_cold, and Newton diverged there
 * (doc/failures.md).
-tran 200n 1.05m 0 50n uic
+tran 200n 1.05m 0 40n uic
 
 * count from the source reaching 3.0 V to the last time each condition failed: the pin
 * lags the source by 10 mV at 10 mA and never reaches 3.0 V at a 3.0 V corner, where

@@ -70,14 +70,14 @@ end
 destroy all
 
 * Run the slow ramp: 0 to vdd in 1 ms
-* Steps of at most 50 ns, as in powerup_slow: longer steps land across the
-* end of the boost one-shot at slow_cold (doc/failures.md).
+* Steps of at most 40 ns, as in powerup_slow: longer steps land across the
+* end of the boost one-shot or the ready edge at slow_cold (doc/failures.md).
 echo running the 1 ms ramp
 alterparam tramp=1m
 reset
 * keep the same vectors again: reset drops the list
 save v(supply) v(vpin) v(vrail) v(flag) v(xdut.vctl) v(xdut.vbn) v(xdut.vbp) @n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
-tran 200n 1.05m 0 50n uic
+tran 200n 1.05m 0 40n uic
 let tstop = 1.05m
 let tramp = 1m
 let tend = time[length(time)-1]

@@ -276,6 +276,7 @@ Fix: spice/well_junction_ngspice45.spice, a stand-in for the junction that carri
 ### Timestep stops in powerup_slow at slow_cold
 With CNA in the ready detector, powerup_slow at slow_cold stopped at 838.2 us with the pin at 2.51 V, where the boost one-shot's DLYB falls and BOOST ends within nanoseconds; with the resistor tried on NAB it stopped at 833.3 us, where NAB rises through the NR inverter and CON, PUON and DISON switch. Both are the Newton divergence of "Timestep failures at fast logic edges": the bench took steps of up to 200 ns, and a step of 45 to 120 ns landed on the edge. With at most 100 ns it still stopped at the boost's end; with at most 50 ns it runs (83 s at slow_cold instead of 27 s).
 Fix: powerup_slow takes steps of at most 50 ns. No tolerance is changed.
+With CNB on NAB (below) the 1 ms ramp of powerup_slow and of startup stopped at 833.41 us at slow_cold in the CI run of commit 20dd2d4, where the slowed NAB crossed the NR inverter's threshold and NR began to fall; at most 40, 30 and 20 ns all ran to the end with the same figures (65, 81 and 125 s on the run folder). Both now take at most 40 ns.
 
 ### Timestep stops at the ready detector's flip at slow_cold
 With ctl_clamp's wider diodes and the undervoltage comparator on UVTAP, runs at slow_cold stopped on the first power-up ("Timestep too small", trouble named on W1's junction): supply_sequence at 9.38 us (pin at 2.81 V) with steps of up to 20 ns, reverse_ramp_loaded at 8.24 us with up to 50 ns, and in the CI run of commit 35f6e5e mismatch sample 3 of trip and stress_sweep at 9.51 us (up to 50 ns) and sample 1 of release at 6.16 us (up to 20 ns). In each, NA of the ready detector was falling through SNX's threshold and NAB rising at 6 to 7 V/us through the Schmitt's flip, with NR about to fall and close the switch; `set ngdebug` showed the Newton iterate turning to NaN at vpin, the divergence of "Timestep failures at fast logic edges".
@@ -284,7 +285,7 @@ Fix: CNB, 74 fF of cap_cmim from NAB to VSS, slows the Schmitt's regeneration at
 
 ### CPU time of the whole run past its budget
 The CI run of commit 35f6e5e took 15 min 38 s of wall time on 8 cores and 103.5 min of CPU time (user 101.8, system 1.7), over the 90 minutes that a 2-core machine can afford within CI's 120. Summed from the run folders' times, supply_sequence took 23 minutes of it at 10 ns steps, the 44 trip runs 12, step 7, release 6 and stress_sweep 5.
-Fix: with CNB (above) supply_sequence runs at 20 ns again. Each bench's cap was then set to the longest that ran every one of its rows' corners and samples with unchanged figures (signoff sim of each bench with all its rows, 2026-12-23): hotplug and powerdown from 10 to 20 ns, step, release and trim from 20 to 30 ns (trim shifts 34.33 to 37.41, -78.12 to -74.48 and -43.04 to -42.30 mV, as before), trip and stress_sweep from 50 to 30 ns, since 40 and 50 ns stopped at the undervoltage comparator's edge in samples 1 and 4 at slow_cold. Tried and kept at their caps: step_noload at 20 ns stopped at 41.76 us at slow_cold, at the trip in its step; function at 30 ns stopped at 64.3 us at slow_cold; reverse_fall_held at 20 ns printed 3.039 V at slow_hot where 10 ns steps give 2.947 V, and dip's rail time at slow_cold moved from 3.19 to 3.47 us, so both keep 10 ns.
+Fix: with CNB (above) supply_sequence runs at 20 ns again. Each bench's cap was then set to the longest that ran every one of its rows' corners and samples with unchanged figures (signoff sim of each bench with all its rows, 2026-12-23): hotplug and powerdown from 10 to 20 ns, step, release and trim from 20 to 30 ns (trim shifts 34.33 to 37.41, -78.12 to -74.48 and -43.04 to -42.30 mV, as before). trip and stress_sweep stopped at 40 and 50 ns at the undervoltage comparator's edge in samples 1 and 4 at slow_cold, and at 30 ns they ran, but took 22 and 33 s a run in the CI run of commit 20dd2d4 instead of 16 and 21; they keep 50 ns and instead carry a breakpoint every 100 ns on their power-up ramp from 6 to 10 us, the same straight ramp, so ngspice takes short steps through the undervoltage and ready edges alone, with the figures of the 30 ns runs (trip_rise 3.798 to 3.847 V and hysteresis 70.9 to 80.8 mV under mismatch, stress_sweep 2.730 V). function holds each phase 25 us instead of 40 to 50 us, still 20 us after each edge, where the rail is back within about 3 us. Tried and kept at their caps: step_noload at 20 ns stopped at 41.76 us at slow_cold, at the trip in its step; function at 30 ns stopped at 64.3 us at slow_cold; reverse_fall_held at 20 ns printed 3.039 V at slow_hot where 10 ns steps give 2.947 V, and dip's rail time at slow_cold moved from 3.19 to 3.47 us, so both keep 10 ns.
 
 ### Minimum-size antenna diodes crawl
 The kit's 0.78 um dantenna on a string tap made the whole circuit take picosecond steps near 0.1 V of pin voltage.
