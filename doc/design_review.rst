@@ -231,7 +231,7 @@ The drawn stack, the model and the documents were read again as netlists, layout
      - reverse_fall_held at slow_cold: the held rail drives about 35 mA back through the closed switch; when CON falls the pull-up takes g1 to the falling pin and P1 conducts backwards, up to 0.22 A, with 3.04 V on P1 and CPA.
      - Project row missed
      - Open. A reverse-current detector that opens all three devices, and g1's pull-up handed to N1 once the pin is below it, are planned. The row stays in signoff/pending.
-     - ``reverse_fall_held``: 3.014 V at slow_cold (CI run).
+     - ``reverse_fall_held``: 3.040 V at slow_hot and 3.029 V at slow_cold (CI run of commit c4f9bf4).
    * - 18
      - ngspice 45 steps the kit ddnwpsub's sidewall charge at half its sidewall potential, so every ramp of the pin below VSS stopped.
      - Specification's ramps unshown
@@ -241,12 +241,12 @@ The drawn stack, the model and the documents were read again as netlists, layout
      - benches/startup.sp loaded VBN with 54 unit gates where the netlists hold 62, drew 5 units from VCTL where the path takes about 10, and put 6 unit PMOS gates on VBP where the netlist has a quarter of one.
      - Honesty of a locked row
      - Fixed: benches/startup.sp runs the whole top level, every block and the drawn stack, from all nodes at 0 V on the 10 us and the 1 ms ramp, and reads the unit current as the drain current of the bias block's own diode XM1, so bias_startup is judged on the loads the netlists hold and no probe sits in the circuit.
-     - ``startup``: started at every corner (CI run; unit current 0.78 uA at tt on the 10 us ramp, signoff sim 2026-12-23).
+     - ``startup``: started at every corner (CI run of commit c4f9bf4; unit current 0.78 uA at tt on both ramps).
    * - 20
      - With the pin at 8 V at ss, -40 C and bcs passives VCTL reached 2.879 V; at slow_cold the undervoltage comparator's tail sat at 52 mV; the switch released at 2.38 V and closed at about 2.5 V, not at 2.5 V as documented.
      - Margin
      - Fixed: the crossing ss_cold_bcs (ss, -40 C, bcs, 3.0 V) is in ``make crossings``. ctl_clamp's two PMOS diodes, 24 um instead of 20 um, bring VCTL there to 2.836 V at an 8 V pin, and VCTL at a 3.0 V pin is 1.616 V at its lowest (fast_hot_3v0). ctl_clamp's budget is restated as the headroom of the blocks it feeds, 1.6 to 2.85 V: the bias, both comparators and the gate driver meet their own figures at every crossing, so ctl_clamp_crossings is gone from signoff/pending. The undervoltage comparator now compares UVTAP, a new tap of the divider at 0.44 of the pin, with REFUV at 0.917 of VREF (0.880 while the switch is allowed), so its inputs sit near 1.06 V where it switches. Measured on a 20 mV/us ramp of the pin (``undervoltage``), the switch releases at 2.385 to 2.389 V and closes again at 2.495 to 2.502 V over the corners, and the README and datasheet give these levels.
-     - ``make crossings`` (doc/crossings.md, 2026-12-23, 0 failures); ``undervoltage`` at every corner, tail 267 to 418 mV, the row ``undervoltage_tail`` at least 150 mV (CI run).
+     - ``make crossings`` (doc/crossings.md, 2026-12-23, 0 failures); ``undervoltage`` at every corner, tail 267 to 418 mV, the row ``undervoltage_tail`` at least 150 mV (CI run of commit c4f9bf4).
    * - 21
      - With the pin at 3.3 V or 8 V from time 0 the model holds VRAIL and FLAG at 0 with its comparator state unknown, until the pin dips below about 2.4 V; the reset test never moves the pin.
      - The model fails its main use
@@ -286,7 +286,7 @@ The drawn stack, the model and the documents were read again as netlists, layout
      - The control current is 32.7 uA at tt against the locked 40 uA, and two more 500 kOhm strings would draw 13 uA before a comparator; the undervoltage comparator's 4 uA already moved VCTL from 1.72 to 1.64 V at fast_hot with the pin at 3.0 V.
      - Locked row and VCTL headroom
      - Open, with the detector: at most 6 uA at tt, biased from the pin side where it can be, and VCTL at 1.6 V or more at fast_hot and slow_cold with the pin at 3.0 V.
-     - ``idle``: 32.7 uA at tt (CI run).
+     - ``idle``: 32.8 uA at tt (CI run of commit c4f9bf4).
 
 Gate-to-bulk voltage
 --------------------

@@ -31,48 +31,57 @@ Tying TRIM0 to VSS raises the trip by one step of about 40 mV, tying TRIM1 lower
 
 ## Results
 
-Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit b3f195d, 2026-12-23, at the four corners (tt, slow_hot, slow_cold, fast_hot), with 10 mismatch samples where a row names them. "Worst" is the worst value over the corners the row covers. The pass stack is the **extracted** layout (Magic, capacitance only, fingers and resistor bars merged by `make extract`); ctl_clamp, bias, divider, comparator and gate_driver are **schematics**. The whole CI run took 20 min 55 s of wall time on 8 cores. The model rows are the real-number model's (**model**), with its parameters from block runs of the same netlists at each corner.
+Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit c4f9bf4, 2026-12-23, at the four corners (tt, slow_hot, slow_cold, fast_hot), with 10 mismatch samples where a row names them. "Worst" is the worst value over the corners the row covers. The pass stack is the **extracted** layout (Magic, capacitance only, fingers and resistor bars merged by `make extract`); ctl_clamp, bias, divider, comparator and gate_driver are **schematics**. The model rows are the real-number model's (**model**), with its parameters from block runs of the same netlists at each corner. The whole CI run passed (5 passed, 0 failed, SIGNOFF OPEN) in 16 min 25 s of wall time on 8 cores and 108.5 min of CPU time (user 107.0, system 1.5); that CPU time is over the 90 minutes a 2-core machine can afford, as doc/failures.md records.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical, function | 1 | 1 at every corner | all | met |
-| drop at 3.0 V, 10 mA | at most 200 mV (stretch 120) | 100.8 mV (extracted) | slow_hot | met, stretch met |
-| stress_sweep: 0 to 8 V | at most 3.0 V | 2.713 V (extracted) | slow_cold | met |
+| drop at 3.0 V, 10 mA | at most 200 mV (stretch 120) | 100.8 mV (extracted, capacitance only) | slow_hot | met, stretch met; see stack_wire_resistance in `signoff/pending` |
+| stress_sweep: 0 to 8 V | at most 3.0 V | 2.680 V (extracted) | fast_hot | met |
 | stress_reverse: -5 V, rail at 0 V and 3.3 V | at most 3.0 V | 2.853 V (extracted) | slow_hot | met |
-| stress_step: supply to 8 V in 10 us | at most 3.0 V | 2.713 V (extracted) | slow_cold | met |
+| stress_step: supply to 8 V in 10 us | at most 3.0 V | 2.713 V (extracted) | fast_hot | met |
 | reverse_current_rail0 | at most 1.0 mA (stretch 0.3) | 0.306 mA | fast_hot | met; stretch missed at fast_hot only |
 | reverse_current_rail33 | at most 1.0 mA (stretch 0.3) | 0.381 mA | fast_hot | met; stretch missed at fast_hot only |
-| trip_rise | 3.72 to 3.92 V | 3.814 to 3.824 V | all | met |
-| trip_rise_mismatch, 10 samples | 3.72 to 3.92 V | 3.802 to 3.839 V | slow_cold | met |
-| hysteresis | 50 to 100 mV | 74.3 to 79.9 mV | all | met |
-| hysteresis_mismatch, 10 samples | 50 to 100 mV | 73.7 to 81.1 mV | slow_cold | met |
-| rail_peak in the step | at most 4.1 V | 3.874 V | slow_cold | met |
-| powerup_fast rail and FLAG | at most 20 us | 0.017 us, 0 us | tt, all | met |
+| trip_rise | 3.72 to 3.92 V | 3.812 to 3.824 V | all | met |
+| trip_rise_mismatch, 10 samples | 3.72 to 3.92 V | 3.798 to 3.847 V | all | met |
+| hysteresis | 50 to 100 mV | 73.4 to 79.9 mV | all | met |
+| hysteresis_mismatch, 10 samples | 50 to 100 mV | 70.9 to 80.8 mV | all | met |
+| rail_peak in the step | at most 4.1 V | 3.880 V | slow_cold | met |
+| powerup_fast rail and FLAG | at most 20 us | 1.38 us, 0 us | slow_cold, all | met |
 | powerup_slow rail and FLAG | at most 20 us | 0 us, 0 us | all | met |
-| control_current | at most 40 uA at tt | 32.7 uA | tt | met |
-| bias_startup | 1 | 1 | all | met |
-| model_trip: model against transistors, rising trip | at most 50 mV | 2.2 to 4.0 mV (model against extracted) | all | met |
-| model_bench: self-checking bench failures | 0 at tt | 0 of 289,899 checks (model) | tt | met |
+| control_current | at most 40 uA at tt | 32.8 uA | tt | met |
+| bias_startup, on the whole circuit | 1 | 1 | all | met |
+| model_trip: model against transistors, rising trip | at most 50 mV | 0.56 to 3.01 mV (model against extracted) | all | met |
+| model_bench: self-checking bench failures | 0 at tt | 0 of 289,831 checks (model) | tt | met |
 | model_reset: outputs unknown after reset in Icarus | 0 at tt | 0 (model) | tt | met |
-| model_rise (project): the model's rising trip | 3.72 to 3.92 V | 3.816 to 3.827 V (model) | all | met |
-| stack_drop (`signoff/pass_stack.toml`, the drawn stack alone) | at most 200 mV | 100.9 mV (extracted) | slow_hot | met |
-| pass_stack DRC, LVS | zero errors, match | 0 errors; 120 devices and 12 ports match | | met |
-| hotplug_stress, hotplug_rail_peak (project) | at most 3.0 V, 4.1 V | 2.819 V, 3.797 V | slow_cold, fast_hot | met |
-| hotplug_con_toggles, powerup_slow_con_toggles (project) | at most 1 | 1 | all | met |
-| step_noload_stress, step_noload_rail_peak (project) | at most 3.0 V, 4.1 V | 2.713 V, 3.967 V | slow_cold | met |
+| model_rise (project): the model's rising trip | 3.72 to 3.92 V | 3.813 to 3.825 V (model) | all | met |
+| stack_drop (`signoff/pass_stack.toml`, the drawn stack alone) | at most 200 mV | 100.9 mV (extracted, capacitance only) | slow_hot | met |
+| pass_stack DRC, LVS | zero errors, match | 0 errors; LVS matches | | met |
+| hotplug_stress, hotplug_rail_peak (project) | at most 3.0 V, 4.1 V | 2.822 V, 0.081 V | slow_cold, fast_hot | met |
+| hotplug_con_toggles, powerup_slow_con_toggles (project) | at most 1 | 0, 1 | all | met |
+| step_noload_stress, step_noload_rail_peak (project) | at most 3.0 V, 4.1 V | 2.678 V, 3.973 V | slow_cold | met |
 | step_share (project) | at most 10% | 6.8% (extracted) | slow_hot | met |
-| step_share_mismatch, 10 samples (project) | at most 10% | 6.4 to 7.5% (extracted) | slow_hot | met |
-| stress_sweep_mismatch, 10 samples (project) | at most 3.0 V | 2.703 to 2.721 V (extracted) | slow_cold | met |
+| step_share_mismatch, 10 samples (project) | at most 10% | 6.3 to 8.0% (extracted) | slow_hot | met |
+| stress_sweep_mismatch, 10 samples (project) | at most 3.0 V | 2.670 to 2.730 V (extracted) | slow_cold | met |
 | backfeed_current, backfeed_stress (project) | at most 1.0 mA, 3.0 V | 0.107 mA, 2.345 V | fast_hot, slow_cold | met |
-| release_stress, release_rail (project) | at most 3.0 V, 20 us | 2.845 V, 3.00 us | slow_cold | met |
-| trim0_shift, trim1_shift, trim_both_shift (project) | 20 to 60, -100 to -60, -60 to -20 mV | 34.4 to 37.4, -78.1 to -74.8, -43.0 to -42.5 mV | all | met |
-| powerdown_completes, powerdown_stress (project) | 1, at most 3.0 V | 1, 2.367 V | slow_cold | met |
-| dip_completes, dip_stress, dip_rail, dip_flag (project) | 1, 3.0 V, 20 us, 20 us | 1, 2.504 V, 2.46 us, 0 us | tt, slow_cold | met |
-| comparator_delay (project) | at most 150 ns | 46.3 ns | slow_cold | met |
-| step, release, hotplug, reverse stress under mismatch, 10 samples (project) | at most 3.0 V | 2.731, 2.858, 2.844, 2.871 V (extracted) | fast_hot, slow_cold, slow_cold, slow_hot | met |
-| reverse_fall_stress, reverse_fall_current (project, stand-in) | at most 3.0 V, 1.0 mA | 2.381 V, 0.06 uA | slow_cold | met |
-| reverse_fall_held_stress (project, stand-in) | at most 3.0 V | 3.014 V (extracted) | slow_cold | missed, open |
+| release_stress, release_rail (project) | at most 3.0 V, 20 us | 2.844 V, 3.01 us | slow_cold | met |
+| trim0_shift, trim1_shift, trim_both_shift (project) | 20 to 60, -100 to -60, -60 to -20 mV | 34.3 to 37.4, -78.1 to -74.5, -43.0 to -42.3 mV | all | met |
+| powerdown_completes, powerdown_stress (project) | 1, at most 3.0 V | 1, 2.369 V | slow_cold | met |
+| dip_completes, dip_stress, dip_rail, dip_flag (project) | 1, 3.0 V, 20 us, 20 us | 1, 2.501 V, 3.47 us, 0 us | tt, slow_cold | met |
+| undervoltage_tail, undervoltage_reclose (project) | at least 150 mV, 1 | 267 mV, 1 | slow_cold, all | met |
+| comparator_delay (project) | at most 150 ns | 49.5 ns | slow_cold | met |
+| well_junction_dc, well_junction_cap (project): stand-in against the kit's ddnwpsub | at most 0.1% | 0.035%, 0.0007% | slow_cold, slow_hot | met |
+| well_junction_continuous (project): stand-in's peak over end current on a driven ramp | at most 1.01 | 0.9996 | slow_cold | met |
+| reverse_plug_stress, reverse_plug_current (project, stand-in): 0 to -5 V in 10 us | at most 3.0 V, 1.0 mA | 2.671 V, 0.305 mA | fast_hot | met |
+| reverse_ramp_loaded_stress, reverse_ramp_loaded_current (project, stand-in): 3.3 to -5 V in 10 us from the on state, 10 mA and 100 pF | at most 3.0 V, 1.0 mA | 2.671 V, 0.305 mA | fast_hot | met |
+| reverse_recovery_stress, _current, _rail, _flag (project, stand-in): -5 V back to 3.3 V in 10 us | 3.0 V, 1.0 mA, 20 us, 20 us | 2.671 V, 0.305 mA, 2.80 us, 0 us | fast_hot, slow_hot | met |
+| supply_sequence_stress, _rail_after_ov, _rail_after_reverse, _current (project, stand-in) | 3.0 V, 1, 1, 1.0 mA | 2.714 V, 1, 1, 0.305 mA | fast_hot | met |
+| step, release, hotplug, reverse stress under mismatch, 10 samples (project) | at most 3.0 V | 2.744, 2.868, 2.840, 2.904 V (extracted) | fast_hot, slow_cold, slow_cold, slow_hot | met |
+| reverse_plug, reverse_ramp_loaded, reverse_recovery, supply_sequence stress under mismatch, 10 samples (project, stand-in) | at most 3.0 V | 2.699, 2.699, 2.699, 2.745 V (extracted) | fast_hot | met |
+| reverse_fall_held_stress (project, stand-in) | at most 3.0 V | 3.040 V (extracted) | slow_hot | missed, open |
 | reverse_fall_held_current (project, stand-in) | at most 1.0 mA | 0.106 mA | fast_hot | met |
+
+The undervoltage bench ramps the pin from the supply to 2.0 V and back at 20 mV/us in the same run: the switch releases at a pin of 2.385 to 2.389 V and closes again at 2.495 to 2.502 V over the corners (schematic control path, extracted stack), with the comparator's delay of about 0.3 us, some 6 mV at that rate, included. These levels gate nothing.
 
 Every device-voltage figure covers every sg13_hv device of the extracted stack and of the control blocks' schematics. The schematic's figures before the layout (commit b9a54d8) are in doc/design_review.rst; the drawn stack moved the step's share error from 6.6 to 6.8% and the held-rail fall from 3.065 to 3.014 V, and the other figures by at most 41 mV (the rail peak of the step with no load, 3.926 to 3.967 V).
 
@@ -82,7 +91,7 @@ Every device-voltage figure covers every sg13_hv device of the extracted stack a
 
 `layout/pass_stack.tcl` draws the stack from the kit's Magic device generators: P1 to P3 in four units each in common centroid (P1 P2 P3 P3 P2 P1 over P3 P2 P1 P1 P2 P3), each unit in an n-well of its own, the selectors, clamps and pull-downs in a PMOS and an NMOS row, the long resistors as straight bars in series, the gate-bias string and share ladder interdigitated with a dummy at each end, and the grading capacitors in nine equal MIM units with a dummy at each end. Its bounding box is 666 x 486 um, 323,772 um2 (`pass_stack.area_um2` in the CI run); the plot above is made by `make plot` from `build/layout/pass_stack.gds`. Every bench of `signoff/milldam_guard.toml` simulates its extracted netlist; `signoff/pass_stack.toml` judges the block alone (DRC, LVS, extraction and stack_drop) and plants a layout fault, a selector drawn on the wrong well, which LVS catches.
 
-The pin ramps below 0 V that the specification names run as project rows: the plug from 0 to -5 V (reverse_plug), the fall from the on state into 10 mA and 100 pF (reverse_ramp_loaded), the return from -5 V to the supply (reverse_recovery) and a long sequence through 8 V, 0 V and -5 V (supply_sequence), each at every corner and with 10 mismatch samples at fast_hot. They run on a stand-in for the well junction, because ngspice 45 steps the kit's ddnwpsub charge where a well passes half its sidewall potential and stops there (see Simulation settings). The stand-in is shown equal to the kit's element by the well_junction bench, and the ramps stay listed as `reverse_ramp` in `signoff/pending` with a reason that starts with 'tool:'. The fall with the rail held at 3.3 V still puts 3.01 V on a clamp device at slow_cold; it waits for the reverse-current detector. These items, and everything else that is open, are listed in `signoff/pending`, which CI prints.
+The pin ramps below 0 V that the specification names run as project rows: the plug from 0 to -5 V (reverse_plug), the fall from the on state into 10 mA and 100 pF (reverse_ramp_loaded), the return from -5 V to the supply (reverse_recovery) and a long sequence through 8 V, 0 V and -5 V (supply_sequence), each at every corner and with 10 mismatch samples at fast_hot. They run on a stand-in for the well junction, because ngspice 45 steps the kit's ddnwpsub charge where a well passes half its sidewall potential and stops there (see Simulation settings). The stand-in is shown equal to the kit's element by the well_junction bench, and the ramps stay listed as `reverse_ramp` in `signoff/pending` with a reason that starts with 'tool:'. The fall with the rail held at 3.3 V still puts 3.04 V on P1 at slow_hot and 3.03 V at slow_cold; it waits for the reverse-current detector. These items, and everything else that is open, are listed in `signoff/pending`, which CI prints.
 
 Outside CI, `make crossings` ran each block's own bench at the crossings of the specification's ranges on 2026-12-23 (doc/crossings.md, schematic), with 0 failures. ctl_clamp's budget there is the headroom of the blocks it feeds, 1.6 to 2.85 V: VCTL comes to 2.836 V at an 8 V pin at ss, -40 C with bcs passives, and to 1.616 V at a 3.0 V pin at ff, 125 C, where the bias, both comparators and the gate driver still meet their own figures.
 
@@ -154,4 +163,4 @@ The crossing corners live in `crossings/milldam_guard.crossings.toml`, which inc
 
 Every bench runs with gear integration of order 2, `reltol=1e-4` and `trtol=1`, and no conductance from every node to ground. With ngspice's default `trtol` of 7 a step of tens of nanoseconds lands on a logic edge of a nanosecond, the Newton iteration diverges, a kit model returns NaN at the wild iterate, and no shorter step recovers; `trtol=1` is the tighter step control that follows each edge (doc/failures.md). The reverse rows start from an operating point at -5 V that holds the unpowered control path at 0 V, then run for 20 us: with VCTL below VSS every control node sees only leakage, and a DC solution is singular there. Pin ramps below 0 V cannot run in ngspice 45 on the kit's ddnwpsub: it integrates a diode's forward sidewall charge with the bottom junction's continuation constant, so the charge steps where a well passes half its sidewall potential (0.255 V at 27 C) and every step across it is rejected. Every well junction of the top level is therefore a `well_junction`. `spice/well_junction.spice` wraps the kit's ddnwpsub unchanged and is what you use in a chip netlist; `spice/well_junction_ngspice45.spice` carries the same four junctions with each sidewall capacitance on bottom parameters, and only the benches that take the pin below VSS include it. Include one of the two before `spice/milldam_guard.spice`.
 
-Each bench caps its own step in its tran line: 10 ns in the benches with the fastest pin edges and in supply_sequence, 20 ns or 50 ns in the others. A bench's cap is the longest at which it ran through its logic edges at every corner; where a longer one stopped, doc/failures.md records where. The benches with the vmax post step save every node voltage and source current but not the compact models' internal nodes (`save nointernals`), and the post step removes the raw file once it has printed its figures, so a whole run does not fill the disk; a run that fails keeps its raw file for you to read.
+Each bench caps its own step in its tran line, from 10 ns (dip, step_noload, reverse_fall_held and the block benches) to 50 ns. A bench's cap is the longest at which it ran through its logic edges at every corner and sample with unchanged figures; where a longer one stopped, doc/failures.md records where. trip and stress_sweep keep 50 ns and carry a breakpoint every 100 ns on the same straight power-up ramp from 6 to 10 us, so ngspice takes short steps through the undervoltage and ready edges alone. The benches with the vmax post step save every node voltage and source current but not the compact models' internal nodes (`save nointernals`), and the post step removes the raw file once it has printed its figures, so a whole run does not fill the disk; a run that fails keeps its raw file for you to read.

@@ -281,11 +281,12 @@ With CNB on NAB (below) the 1 ms ramp of powerup_slow and of startup stopped at 
 ### Timestep stops at the ready detector's flip at slow_cold
 With ctl_clamp's wider diodes and the undervoltage comparator on UVTAP, runs at slow_cold stopped on the first power-up ("Timestep too small", trouble named on W1's junction): supply_sequence at 9.38 us (pin at 2.81 V) with steps of up to 20 ns, reverse_ramp_loaded at 8.24 us with up to 50 ns, and in the CI run of commit 35f6e5e mismatch sample 3 of trip and stress_sweep at 9.51 us (up to 50 ns) and sample 1 of release at 6.16 us (up to 20 ns). In each, NA of the ready detector was falling through SNX's threshold and NAB rising at 6 to 7 V/us through the Schmitt's flip, with NR about to fall and close the switch; `set ngdebug` showed the Newton iterate turning to NaN at vpin, the divergence of "Timestep failures at fast logic edges".
 Tried, on the run folders with ngspice (2026-12-23): supply_sequence at up to 15 ns passed that edge and stopped at 261 us on the return from -5 V, at up to 10 ns it ran through (73 s at slow_cold instead of about 40 s); reverse_ramp_loaded stopped at 40 ns and ran at 30 and 20 ns; KLU instead of Sparse 1.3 gave the same figures 5% faster. Step caps alone would have put CI's CPU time well past its budget: supply_sequence at 10 ns took 23 of the run's 92 minutes of simulation. A smaller SNX (0.3u/4u) moved the stop to 8.21 us; without SNX the trip sample ran through, but SNX holds CON off on the return from -5 V.
-Fix: CNB, 74 fF of cap_cmim from NAB to VSS, slows the Schmitt's regeneration at NAB to tens of nanoseconds, so the step control follows the flip. With it the trip and stress_sweep sample 3, the release sample 1, supply_sequence at 20 ns and reverse_ramp_loaded at 50 ns all run to their ends at slow_cold, with reverse_recovery's rail back in 2.69 us. No step cap or tolerance is changed for it.
+Fix: CNB, 74 fF of cap_cmim from NAB to VSS, slows the Schmitt's regeneration at NAB to tens of nanoseconds, so the step control follows the flip. With it the trip and stress_sweep sample 3, the release sample 1, supply_sequence at 20 ns and reverse_ramp_loaded at 50 ns all run to their ends at slow_cold, with reverse_recovery's rail back in 2.69 us. No step cap or tolerance is changed for it. CNB also moved the held-rail fall, a row already missed and listed in signoff/pending: 3.029 V instead of 3.014 V at slow_cold and 3.040 V instead of 2.947 V at slow_hot, on P1 (CI run of commit c4f9bf4); hot plug at fast_hot no longer closes the switch briefly (rail peak 0.081 V instead of 1.64 V, the same at 10 and 20 ns steps).
 
 ### CPU time of the whole run past its budget
 The CI run of commit 35f6e5e took 15 min 38 s of wall time on 8 cores and 103.5 min of CPU time (user 101.8, system 1.7), over the 90 minutes that a 2-core machine can afford within CI's 120. Summed from the run folders' times, supply_sequence took 23 minutes of it at 10 ns steps, the 44 trip runs 12, step 7, release 6 and stress_sweep 5.
 Fix: with CNB (above) supply_sequence runs at 20 ns again. Each bench's cap was then set to the longest that ran every one of its rows' corners and samples with unchanged figures (signoff sim of each bench with all its rows, 2026-12-23): hotplug and powerdown from 10 to 20 ns, step, release and trim from 20 to 30 ns (trim shifts 34.33 to 37.41, -78.12 to -74.48 and -43.04 to -42.30 mV, as before). trip and stress_sweep stopped at 40 and 50 ns at the undervoltage comparator's edge in samples 1 and 4 at slow_cold, and at 30 ns they ran, but took 22 and 33 s a run in the CI run of commit 20dd2d4 instead of 16 and 21; they keep 50 ns and instead carry a breakpoint every 100 ns on their power-up ramp from 6 to 10 us, the same straight ramp, so ngspice takes short steps through the undervoltage and ready edges alone, with the figures of the 30 ns runs (trip_rise 3.798 to 3.847 V and hysteresis 70.9 to 80.8 mV under mismatch, stress_sweep 2.730 V). function holds each phase 25 us instead of 40 to 50 us, still 20 us after each edge, where the rail is back within about 3 us. Tried and kept at their caps: step_noload at 20 ns stopped at 41.76 us at slow_cold, at the trip in its step; function at 30 ns stopped at 64.3 us at slow_cold; reverse_fall_held at 20 ns printed 3.039 V at slow_hot where 10 ns steps give 2.947 V, and dip's rail time at slow_cold moved from 3.19 to 3.47 us, so both keep 10 ns.
+Result: the CI run of commit c4f9bf4 passed in 16 min 25 s of wall time and 108.5 min of CPU time (user 107.0, system 1.5), still over the budget. Its runs took 95.6 min summed from their folders' times, against 84.9 min for the same benches in the run of commit 20dd2d4, which did more work (trip and stress_sweep at 30 ns); the same runs took 15 to 25% longer from one run to the next on this machine, so its CPU time is not repeatable to better than that. The largest shares now are trip (44 runs, 15 min), supply_sequence (15 min), step, stress_sweep, startup, release and powerup_slow (5 to 7 min each). Not tried yet: breakpoint windows at each edge of supply_sequence in place of its 20 ns cap, and one run for the 1 ms ramp that both startup and powerup_slow simulate.
 
 ### Minimum-size antenna diodes crawl
 The kit's 0.78 um dantenna on a string tap made the whole circuit take picosecond steps near 0.1 V of pin voltage.
