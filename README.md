@@ -31,7 +31,7 @@ Tying TRIM0 to VSS raises the trip by one step of about 40 mV, tying TRIM1 lower
 
 ## Results
 
-Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit c4f9bf4, 2026-12-23, at the four corners (tt, slow_hot, slow_cold, fast_hot), with 10 mismatch samples where a row names them. "Worst" is the worst value over the corners the row covers. The pass stack is the **extracted** layout (Magic, capacitance only, fingers and resistor bars merged by `make extract`); ctl_clamp, bias, divider, comparator and gate_driver are **schematics**. The model rows are the real-number model's (**model**), with its parameters from block runs of the same netlists at each corner. The whole CI run passed (5 passed, 0 failed, SIGNOFF OPEN) in 16 min 25 s of wall time on 8 cores and 108.5 min of CPU time (user 107.0, system 1.5); that CPU time is over the 90 minutes a 2-core machine can afford, as doc/failures.md records.
+Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit c4f9bf4, 2026-12-23, at the four corners (tt, slow_hot, slow_cold, fast_hot), with 10 mismatch samples where a row names them. "Worst" is the worst value over the corners the row covers. The pass stack is the **extracted** layout (Magic, capacitance only, fingers and resistor bars merged by `make extract`); ctl_clamp, bias, divider, comparator and gate_driver are **schematics**. The model rows are the real-number model's (**model**), with its parameters from block runs of the same netlists at each corner. The whole CI run passed (5 passed, 0 failed, SIGNOFF OPEN) in 16 min 25 s of wall time on 8 cores and 108.5 min of CPU time (user 107.0, system 1.5); that CPU time is over the 90 minutes a 2-core machine can afford, as doc/failures.md records. `.ci/run` on commit 9f0bcdd, which changes only documents, signoff/pending and the datasheet plots, passed the same way in 14 min 60 s and 100.6 min of CPU time.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
