@@ -4,7 +4,9 @@
 #   tclsh scripts/model.tcl trip    the `model` bench: parameters, the model's trip ramp and
 #                                   the whole circuit's trip on transistors, compared
 #   tclsh scripts/model.tcl check   the `model_check` bench: parameters, then the model's
-#                                   self-checking bench and its reset test
+#                                   self-checking bench, its reset test and its start test
+#                                   (a pin already up at time 0), whose trip it compares with
+#                                   the whole circuit's on transistors
 # Reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD; writes its decks,
 # logs, params.svh and params.md into SIGNOFF_DIR; exits non-zero when a run fails.
 #
@@ -156,12 +158,23 @@ if {$mode eq "trip"} {
     puts "hyst_mv = [expr {($rise - [dict get $m fall_v]) * 1000}]"
     puts "trip_error_mv = [expr {abs($rise - [dict get $t rise_v]) * 1000}]"
 } else {
-    # run the self-checking bench and the reset test
+    # run the self-checking bench, the reset test and the start test
     set m [figures [icarus check {milldam_guard.sv tb_milldam_guard.sv}]]
     set z [figures [icarus reset {milldam_guard.sv tb_reset.sv}]]
+    set st [figures [icarus start {milldam_guard.sv tb_start.sv}]]
     if {![dict exists $m failures] || ![dict exists $m checks]} { fail "the self-checking bench printed no count" }
     if {![dict exists $z unknown_outputs]} { fail "the reset test printed no count" }
+    if {![dict exists $st start_failures]} { fail "the start test printed no count" }
     puts "checks = [dict get $m checks]"
     puts "failures = [dict get $m failures]"
     puts "unknown_outputs = [dict get $z unknown_outputs]"
+    puts "start_failures = [dict get $st start_failures]"
+    # compare the start test's trip with the circuit's; no trip prints no figure, and its row fails
+    puts "circuit_rise_v = [dict get $t rise_v]"
+    if {[dict exists $st start_trip_v]} {
+        puts "start_trip_v = [dict get $st start_trip_v]"
+        puts "start_trip_error_mv = [expr {abs([dict get $st start_trip_v] - [dict get $t rise_v]) * 1000}]"
+    } else {
+        puts "start test: the comparator did not rise on the ramp to 8 V, so no start_trip_error_mv"
+    }
 }
