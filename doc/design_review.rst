@@ -248,10 +248,10 @@ The drawn stack, the model and the documents were read again as netlists, layout
      - Fixed: the crossing ss_cold_bcs (ss, -40 C, bcs, 3.0 V) is in ``make crossings``. ctl_clamp's two PMOS diodes, 24 um instead of 20 um, bring VCTL there to 2.836 V at an 8 V pin, and VCTL at a 3.0 V pin is 1.616 V at its lowest (fast_hot_3v0). ctl_clamp's budget is restated as the headroom of the blocks it feeds, 1.6 to 2.85 V: the bias, both comparators and the gate driver meet their own figures at every crossing, so ctl_clamp_crossings is gone from signoff/pending. The undervoltage comparator now compares UVTAP, a new tap of the divider at 0.44 of the pin, with REFUV at 0.917 of VREF (0.880 while the switch is allowed), so its inputs sit near 1.06 V where it switches. Measured on a 20 mV/us ramp of the pin (``undervoltage``), the switch releases at 2.385 to 2.389 V and closes again at 2.495 to 2.502 V over the corners, and the README and datasheet give these levels.
      - ``make crossings`` (doc/crossings.md, 2026-12-23, 0 failures); ``undervoltage`` at every corner, tail 267 to 418 mV, the row ``undervoltage_tail`` at least 150 mV (CI run of commit c4f9bf4).
    * - 21
-     - With the pin at 3.3 V or 8 V from time 0 the model holds VRAIL and FLAG at 0 with its comparator state unknown, until the pin dips below about 2.4 V; the reset test never moves the pin.
+     - Started with the pin up, the model kept its comparator unknown: no rail, no FLAG.
      - The model fails its main use
-     - Open, for the model's next revision: a defined comparator state at time 0, and reset cases with the pin held at 3.3 V and at 8 V from time 0.
-     - None yet; ``model_reset`` as it stands passes.
+     - Fixed: evaluated at time 0, an unknown comparator takes the rising threshold.
+     - ``model_start``, ``model_start_trip`` met at tt.
    * - 22
      - Single mutations of the model (hysteresis removed, delays removed, reverse current five times larger or of the wrong sign) pass model_check, and model_trip reads the model at its FLAG edge against the circuit's comparator edge.
      - The model's self-check is weaker than reported

@@ -14,7 +14,8 @@
 //
 // Equations (a parameter set a corner, written by scripts/model.tcl from block runs):
 //   tap       = VPIN * ratio(code, cmp)                the divider, hysteresis segment on cmp
-//   cmp rises when tap >= VREF + VOS_RISE, falls when tap < VREF + VOS_FALL
+//   cmp rises when tap >= VREF + VOS_RISE, falls when tap < VREF + VOS_FALL,
+//             and starts at time 0 as a ramp of the pin from 0 V would leave it
 //   alive     = VPIN * UV_TAP_RATIO >= UV_RATIO * VREF  the undervoltage release
 //   on        = alive and not cmp, rising after T_ON and falling after T_CUT
 //   VRAIL     = max(VPIN - I_LOAD * R_ON, 0) while on, else 0
@@ -71,7 +72,7 @@ module milldam_guard #(
     assign #(T_CUT) on_fast = want_on;
     assign #(T_FLAG_ON) flag_slow = want_flag;
     assign #(T_FLAG_OFF) flag_fast = want_flag;
-    // unknown before a first input or before the first delay has passed: off, FLAG low
+    // unknown before the first delay has passed: off, FLAG low
     wire on = (on_slow === 1'b1) && (on_fast === 1'b1);
 
     // a strap reads low only when it is driven low; open is pulled up inside
@@ -90,12 +91,17 @@ module milldam_guard #(
         return high ? r * RATIO_HYST / RATIO_MID : r;
     endfunction
 
-    // comparator with its hysteresis, and the undervoltage release
-    always @(VPIN or VREF or t0 or t1) begin
+    // evaluate the comparator with its hysteresis and the undervoltage release at time 0,
+    // even when no input changes then, and again at each change of an input; a comparator
+    // not high (low, or unknown before the first pass) takes the rising threshold, which
+    // is the state that a ramp of the pin from 0 V leaves
+    always begin
         alive = (VPIN * UV_TAP_RATIO >= UV_RATIO * VREF) && (VREF > 0.0);
-        if (!cmp && VPIN * ratio_of(t0, t1, 1'b0) >= VREF + VOS_RISE) cmp = 1'b1;
-        else if (cmp && VPIN * ratio_of(t0, t1, 1'b1) < VREF + VOS_FALL) cmp = 1'b0;
         if (!alive) cmp = 1'b0;
+        else if (cmp === 1'b1) begin
+            if (VPIN * ratio_of(t0, t1, 1'b1) < VREF + VOS_FALL) cmp = 1'b0;
+        end else cmp = (VPIN * ratio_of(t0, t1, 1'b0) >= VREF + VOS_RISE);
+        @(VPIN or VREF or t0 or t1);
     end
 
     // rail, flag and pin current

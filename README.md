@@ -55,6 +55,8 @@ Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of
 | model_bench: self-checking bench failures | 0 at tt | 0 of 289,831 checks (model) | tt | met |
 | model_reset: outputs unknown after reset in Icarus | 0 at tt | 0 (model) | tt | met |
 | model_rise (project): the model's rising trip | 3.72 to 3.92 V | 3.813 to 3.825 V (model) | all | met |
+| model_start (project): start test failures, the pin at 3.3 V or 8 V from time 0 | 0 at tt | 0 (model, signoff sim 2026-12-24) | tt | met |
+| model_start_trip (project): the start test's rising trip against transistors | at most 50 mV at tt | 1.76 mV (model against extracted, signoff sim 2026-12-24) | tt | met |
 | stack_drop (`signoff/pass_stack.toml`, the drawn stack alone) | at most 200 mV | 100.9 mV (extracted, capacitance only) | slow_hot | met |
 | pass_stack DRC, LVS | zero errors, match | 0 errors; LVS matches | | met |
 | hotplug_stress, hotplug_rail_peak (project) | at most 3.0 V, 4.1 V | 2.822 V, 0.081 V | slow_cold, fast_hot | met |
@@ -99,7 +101,7 @@ The datasheet, `doc/datasheet.md`, gives the same figures as a user guide, with 
 
 ## The model
 
-`model/milldam_guard.sv` is a real-number SystemVerilog model for your chip's simulations, with the IP's ports. Its parameters are never typed in: the command bench `model` (`scripts/model.tcl trip`) simulates the divider, the comparator, the gate driver, the drawn stack and the reverse state at the corner, writes them as `params.svh` into its run folder, runs the model on the trip ramp in Icarus, and compares its rising trip with the whole circuit's, simulated in the same command. `model_check` (`scripts/model.tcl check`) takes the typical corner's parameters and runs `model/tb_milldam_guard.sv`, a self-checking bench of both power-up ramps, the 8 V step, chatter about each trip point, -5 V and recovery, an overvoltage during that recovery, each trim code and 10 ms of random steps with a fixed seed, and `model/tb_reset.sv`, which counts outputs that are ever unknown from time 0. `make test` lints the model with `verilator --lint-only -Wall`. The planted fault `tests/faults/divider_trim_segment_long.patch` lengthens the segment that TRIM0 shorts; the model carries the wrong TRIM0 step and its self-checking bench fails (model_bench: 2 failures in the CI run).
+`model/milldam_guard.sv` is a real-number SystemVerilog model for your chip's simulations, with the IP's ports. Its parameters are never typed in: the command bench `model` (`scripts/model.tcl trip`) simulates the divider, the comparator, the gate driver, the drawn stack and the reverse state at the corner, writes them as `params.svh` into its run folder, runs the model on the trip ramp in Icarus, and compares its rising trip with the whole circuit's, simulated in the same command. `model_check` (`scripts/model.tcl check`) takes the typical corner's parameters and runs `model/tb_milldam_guard.sv`, a self-checking bench of both power-up ramps, the 8 V step, chatter about each trip point, -5 V and recovery, an overvoltage during that recovery, each trim code and 10 ms of random steps with a fixed seed, `model/tb_reset.sv`, which counts outputs that are ever unknown from time 0, and `model/tb_start.sv`, which starts the model with the pin already up at time 0 (held at 3.3 V, held at 8 V, and at 3.3 V then ramped to 8 V in 10 us), checks the rail, FLAG and the comparator, undervoltage and switch states, none of them ever unknown, and prints the pin where the comparator rises on that ramp, which the script compares with the whole circuit's rising trip. `make test` lints the model with `verilator --lint-only -Wall`. The planted fault `tests/faults/divider_trim_segment_long.patch` lengthens the segment that TRIM0 shorts; the model carries the wrong TRIM0 step and its self-checking bench fails (model_bench: 2 failures in the CI run).
 
 ## Logic
 
@@ -154,7 +156,7 @@ The crossing corners live in `crossings/milldam_guard.crossings.toml`, which inc
 | `scripts/plot_layout.tcl` | draws a GDS's top cell to a PNG in Magic (`make plot`) |
 | `scripts/model.tcl` | the model's command benches: parameters from block runs, the model in Icarus, the comparison |
 | `scripts/plots.tcl` | the datasheet's plots from fresh ngspice runs (`make plots`) |
-| `model/` | the real-number model, its trip-ramp bench, its self-checking bench and its reset test |
+| `model/` | the real-number model, its trip-ramp bench, its self-checking bench, its reset test and its start test |
 | `signoff/` | the configurations (`milldam_guard.toml`, the whole circuit, kind models; `pass_stack.toml`, the drawn stack alone, kind analog), the locked limits and the list of open items |
 | `tests/` | the worst-device-voltage script's tests and cases, and `tests/faults/`, the planted faults that `signoff run` applies to a copy (a share-ladder segment drawn long, caught by stress_sweep at 3.94 V; a selector on the wrong well, caught by LVS) |
 | `doc/` | the datasheet and its plots, the design review, the design failures met and their fixes, the block benches at the crossing corners |

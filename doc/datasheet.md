@@ -115,4 +115,6 @@ The straps are static; tie them to VSS or leave them open.
 2. Include that `params.svh` in your bench and instantiate `milldam_guard #(`MG_PARAMS) u_guard (.VPIN(vpin), .VRAIL(vrail), .FLAG(flag), .TRIM0(trim0), .TRIM1(trim1), .VREF(vref));`. Set `I_LOAD` (default 10 mA) and, for reverse supply, `VRAIL_HELD` to your rail's conditions.
 3. Compile with `iverilog -g2012` (the model passes `verilator --lint-only -Wall`). `model/tb_milldam_guard.sv` is a self-checking bench of long supply-fault sequences that you can adapt.
 
+You may start your simulation with the pin already up, set by a declaration or at time 0: the model evaluates its comparator and undervoltage state at time 0 from VPIN and VREF, to the state a ramp of the pin from 0 V would leave, so a pin at 3.3 V gives the rail after T_ON and a pin at 8 V gives FLAG after T_FLAG_ON (`model/tb_start.sv`, row model_start).
+
 The model steps the rail instead of charging it through the stack, has no hysteresis on the undervoltage release (the circuit has 110 to 114 mV), and leaves out the bias start-up; use the transistor netlist for those.

@@ -253,7 +253,12 @@ Fix: the planted slip is RA, the segment TRIM0 shorts, drawn 20 um instead of 8.
 
 ### Inertial delays and the linter
 The first model gave the switch and FLAG rise and fall delays with `assign #(rise, fall)` and initialised its state where it was declared; Verilator's -Wall refused both (rise and fall delays unsupported, procedural assignment to a declaration with an initial value). A version with non-blocking delayed assignments instead turned the switch on at 8 V when a turn-on scheduled at the undervoltage release landed after the trip's cut.
-Fix: each output is the AND of two inertial copies of its wanted state, one delayed by the turn-on time and one by the turn-off time, and every unknown maps to off; the state starts unknown and the outputs read 0 until the first input.
+Fix: each output is the AND of two inertial copies of its wanted state, one delayed by the turn-on time and one by the turn-off time, and every unknown maps to off, so the outputs read 0 until the first delay has passed.
+
+### The model stays dead when started with the pin up
+Started with the pin at 3.3 V or 8 V at time 0, the model gave no rail and no FLAG, and never tripped on a ramp from 3.3 to 8 V: 1514 failed checks of the start test at tt (model_start, signoff sim 2026-12-24), until the pin fell below the undervoltage release.
+Cause: `cmp` started unknown, and the comparator block changed it only through `!cmp && ...` and `cmp && ...`, both unknown while `cmp` was; only the release cleared it. The block also ran only on an input's change, so a pin set by its declaration never woke it. The reset test held the pin at 0 V, where the release clears `cmp` at once, and watched only the outputs, which the `===` comparisons keep known.
+Fix: the block runs once at time 0 and then at each input change, and a comparator that is not high, low or unknown, takes the rising threshold, the state a ramp from 0 V leaves. The start test passes (0 failures, trip 3.8217 V against the circuit's 3.8199 V at tt, signoff sim 2026-12-24); the self-checking, reset and trip benches print the same lines as before with the same parameters.
 
 ### ImageMagick's policy and SVG
 ImageMagick's SVG reader drew text but dropped paths and polylines and the stroke colours, and its security policy refuses `-draw @file`.
