@@ -106,7 +106,7 @@ The landed schematic was read as netlists and waveforms, and its benches were re
      - ``reverse`` at every corner: 2.85 V, 0.38 mA at worst; ``reverse_fall``: 2.38 V; ``reverse_fall_held``: 3.07 V, open; ``reverse_ramp`` in signoff/pending.
    * - W2 and W3 had no rest, so an ordinary power-down stopped the simulation with wells below VSS.
      - Power-down unbenched
-     - Rests on W2 and W3. The switch is released below a pin of 2.5 V by a second comparator, so the pull-downs do not drive the gates below VSS; a Schmitt ready detector keeps CON from chattering.
+     - Rests on W2 and W3. The switch is released below a pin of 2.5 V by a second comparator, so the pull-downs let go of the gates as the pin falls; at that release the rail discharge still pulls the gates below VSS for a short time. A Schmitt ready detector keeps CON from chattering.
      - ``powerdown``: completes at every corner, wells at or above 0 V, g1 above -0.04 V, worst device 2.38 V; ``dip``: rail back within 2.4 us.
    * - The ready detector read ready with the bias off, so CON toggled on a slow ramp and passed 0.8 V in a hot plug.
      - Hot-plug outcome set by leakage
@@ -287,6 +287,11 @@ The drawn stack, the model and the documents were read again as netlists, layout
      - Locked row and VCTL headroom
      - Open, with the detector: at most 6 uA at tt, biased from the pin side where it can be, and VCTL at 1.6 V or more at fast_hot and slow_cold with the pin at 3.0 V.
      - ``idle``: 32.8 uA at tt (CI run of commit c4f9bf4).
+   * - 29
+     - README and datasheet: drop met (resistance extraction: missed); gates never below VSS (briefly below at the release).
+     - Documents mislead users
+     - Fixed: both state the missed drop and the undershoot.
+     - None; documents only.
 
 Gate-to-bulk voltage
 --------------------

@@ -2,7 +2,7 @@
 
 milldam-guard is a supply protection switch for a power-management chip on IHP SG13G2. It passes an external supply of 3.0 to 3.6 V on the pin VPIN to an internal rail VRAIL at 10 mA with little drop, blocks +8 V and -5 V on the pin, and raises FLAG while it blocks an overvoltage. It uses only sg13_hv MOS, the kit's rhigh and rppd resistors, cap_cmim and the kit's diodes.
 
-Three sg13_hv PMOS pass devices in series share the blocked voltage. A rhigh share ladder holds their midpoints N1 and N2 at thirds when the stack is off, each device's gate and n-well follow the higher of its two terminals through cross-coupled PMOS selectors, and every junction path to the substrate is limited by series rppd or blocked by a PMOS diode under reverse supply. When the switch is on, stacked NMOS pull-downs lower the gates, but never below a clamp referenced to the device's upper terminal, so no gate sees more than the sg13_hv limit. A hold string hung from P1's gate keeps the gates of P2 and P3 at fractions of the pin while the rail collapses after a trip, so the three devices share the pin at every instant. A second comparator, on its own tap of the divider, releases the switch below a pin of about 2.39 V, so that in a power-down the pull-downs never drive the gates below VSS, and the switch closes again only once the bias runs and the pin is back above about 2.50 V (the undervoltage bench, see Results).
+Three sg13_hv PMOS pass devices in series share the blocked voltage. A rhigh share ladder holds their midpoints N1 and N2 at thirds when the stack is off, each device's gate and n-well follow the higher of its two terminals through cross-coupled PMOS selectors, and every junction path to the substrate is limited by series rppd or blocked by a PMOS diode under reverse supply. When the switch is on, stacked NMOS pull-downs lower the gates, but never below a clamp referenced to the device's upper terminal, so no gate sees more than the sg13_hv limit. A hold string hung from P1's gate keeps the gates of P2 and P3 at fractions of the pin while the rail collapses after a trip, so the three devices share the pin at every instant. A second comparator, on its own tap of the divider, releases the switch below a pin of about 2.39 V. At that release the rail discharge pulls the pass devices' gates below VSS for a short time, and the hold NMOS sources on G2 and G3 conduct into the substrate. The switch closes again only once the bias runs and the pin is back above about 2.50 V (the undervoltage bench, see Results).
 
 ```
  VPIN ──┬── P1 ── N1 ── P2 ── N2 ── P3 ──┬── VRAIL
@@ -36,7 +36,7 @@ Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical, function | 1 | 1 at every corner | all | met |
-| drop at 3.0 V, 10 mA | at most 200 mV (stretch 120) | 100.8 mV (extracted, capacitance only) | slow_hot | met, stretch met; see stack_wire_resistance in `signoff/pending` |
+| drop at 3.0 V, 10 mA | at most 200 mV (stretch 120) | 623.3 mV (stack_drop on the resistance extraction of the drawn stack, 2026-12-23); 100.8 mV (extracted, capacitance only) | slow_hot | missed on the drawn stack with its wires: 588.9 mV (tt) and 623.3 mV (slow_hot) on the resistance extraction; 100.8 mV on the capacitance-only extraction. The 120 mV stretch is missed too; see stack_wire_resistance in `signoff/pending` |
 | stress_sweep: 0 to 8 V | at most 3.0 V | 2.680 V (extracted) | fast_hot | met |
 | stress_reverse: -5 V, rail at 0 V and 3.3 V | at most 3.0 V | 2.853 V (extracted) | slow_hot | met |
 | stress_step: supply to 8 V in 10 us | at most 3.0 V | 2.713 V (extracted) | fast_hot | met |
@@ -57,7 +57,7 @@ Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of
 | model_rise (project): the model's rising trip | 3.72 to 3.92 V | 3.813 to 3.825 V (model) | all | met |
 | model_start (project): start test failures, the pin at 3.3 V or 8 V from time 0 | 0 at tt | 0 (model, signoff sim 2026-12-24) | tt | met |
 | model_start_trip (project): the start test's rising trip against transistors | at most 50 mV at tt | 1.76 mV (model against extracted, signoff sim 2026-12-24) | tt | met |
-| stack_drop (`signoff/pass_stack.toml`, the drawn stack alone) | at most 200 mV | 100.9 mV (extracted, capacitance only) | slow_hot | met |
+| stack_drop (`signoff/pass_stack.toml`, the drawn stack alone) | at most 200 mV | 623.3 mV (resistance extraction, 2026-12-23); 100.9 mV (extracted, capacitance only) | slow_hot | missed on the drawn stack with its wires: 588.9 mV (tt) and 623.3 mV (slow_hot) on the resistance extraction; 100.9 mV on the capacitance-only extraction |
 | pass_stack DRC, LVS | zero errors, match | 0 errors; LVS matches | | met |
 | hotplug_stress, hotplug_rail_peak (project) | at most 3.0 V, 4.1 V | 2.822 V, 0.081 V | slow_cold, fast_hot | met |
 | hotplug_con_toggles, powerup_slow_con_toggles (project) | at most 1 | 0, 1 | all | met |

@@ -1,6 +1,6 @@
 # milldam-guard datasheet
 
-milldam-guard is a supply protection switch for a power-management chip on IHP SG13G2. You place it between an external supply pin and your chip's internal rail. It passes 3.0 to 3.6 V at 10 mA with about 0.1 V of drop, blocks the pin above its trip of 3.82 V and up to 8 V, blocks a reverse supply down to -5 V, and raises FLAG while it blocks an overvoltage. It uses only sg13_hv devices, the kit's rhigh and rppd resistors, cap_cmim and the kit's well diodes, and has no synthesised logic.
+milldam-guard is a supply protection switch for a power-management chip on IHP SG13G2. You place it between an external supply pin and your chip's internal rail. It passes 3.0 to 3.6 V at 10 mA with about 0.1 V of drop in its devices, to which the drawn stack's wires add about 0.5 V, so that it misses the 200 mV drop limit today; it blocks the pin above its trip of 3.82 V and up to 8 V, blocks a reverse supply down to -5 V, and raises FLAG while it blocks an overvoltage. It uses only sg13_hv devices, the kit's rhigh and rppd resistors, cap_cmim and the kit's well diodes, and has no synthesised logic.
 
 Each figure here says where it comes from:
 - **extracted**: the drawn pass stack's extracted netlist (capacitance only) with the other blocks' schematics, from the CI run of commit c4f9bf4 (2026-12-23) unless another run is named;
@@ -35,8 +35,8 @@ The corners are tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C, wcs passives), slo
 
 | Figure | Min | Typical (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|
-| Drop VPIN - VRAIL at 10 mA, pin 3.0 V | 67.8 mV | 72.6 mV | 100.8 mV (slow_hot) | at most 200 mV | extracted, capacitance only |
-| Drop of the stack alone at 10 mA (`signoff/pass_stack.toml`) | 67.1 mV | 74.0 mV | 100.9 mV (slow_hot) | at most 200 mV | extracted, capacitance only |
+| Drop VPIN - VRAIL at 10 mA, pin 3.0 V | 67.8 mV | 72.6 mV | 623.3 mV (slow_hot, resistance extraction): **fails the limit**; 100.8 mV (slow_hot, capacitance only) | at most 200 mV | min, typical and 100.8 mV: extracted, capacitance only; 623.3 mV: the stack alone (stack_drop) on the resistance extraction, 2026-12-23 |
+| Drop of the stack alone at 10 mA (`signoff/pass_stack.toml`) | 67.1 mV | 74.0 mV; 588.9 mV on the resistance extraction | 623.3 mV (slow_hot, resistance extraction): **fails the limit**; 100.9 mV (slow_hot, capacitance only) | at most 200 mV | min, typical and 100.9 mV: extracted, capacitance only; 588.9 and 623.3 mV: resistance extraction, 2026-12-23 |
 | Rising trip, mid code | 3.812 V | 3.820 V | 3.824 V | 3.72 to 3.92 V | extracted |
 | Rising trip under mismatch | 3.798 V | | 3.847 V | 3.72 to 3.92 V | extracted |
 | Hysteresis | 73.4 mV | 77.5 mV | 79.9 mV | 50 to 100 mV | extracted |
@@ -60,11 +60,11 @@ The corners are tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C, wcs passives), slo
 | Model's hysteresis | 80.9 mV | 83.6 mV | 85.8 mV | 50 to 100 mV | model |
 | Model against transistors, rising trip | 0.56 mV | 0.56 mV | 3.01 mV (slow_hot) | at most 50 mV | model |
 
-The pin ramps below 0 V run on a stand-in for the well junction, because ngspice 45 steps the kit's ddnwpsub charge where a well passes half its sidewall potential; the stand-in agrees with the kit's element within 0.035% in DC current and 0.0007% in capacitance at -40, 27 and 125 C (well_junction bench). The fall with the rail held at 3.3 V puts 3.040 V on P1 at slow_hot and 3.029 V at slow_cold (extracted), above the 3.0 V limit, and stands open until the reverse-current detector is built. The drop figures come from a capacitance-only extraction; on a resistance extraction of the drawn stack the wires take the drop to 589 mV at tt, and the stack is to be redrawn (README, `signoff/pending`). The README and `signoff/pending` list every open item.
+The pin ramps below 0 V run on a stand-in for the well junction, because ngspice 45 steps the kit's ddnwpsub charge where a well passes half its sidewall potential; the stand-in agrees with the kit's element within 0.035% in DC current and 0.0007% in capacitance at -40, 27 and 125 C (well_junction bench). The fall with the rail held at 3.3 V puts 3.040 V on P1 at slow_hot and 3.029 V at slow_cold (extracted), above the 3.0 V limit, and stands open until the reverse-current detector is built. The drop figures named capacitance only leave the drawn stack's wires out; the stack is to be redrawn with its power path in top metal over its units (README, `signoff/pending`). The README and `signoff/pending` list every open item.
 
 ![drop against load](drop_vs_load.png)
 
-*Drop against load current, 0 to 20 mA, pin at 3.0 V, at the four corners (fresh simulations by `make plots`, extracted stack).*
+*Drop against load current, 0 to 20 mA, pin at 3.0 V, at the four corners (fresh simulations by `make plots`, extracted stack, capacitance only: the wires' drop is left out).*
 
 ## Protection behaviour
 
@@ -78,7 +78,7 @@ The pin ramps below 0 V run on a stand-in for the well junction, because ngspice
 
 **Hot plug.** A pin plugged from 0 to 8 V in 10 us never closes the switch for long: the control path holds CON low until the comparator is valid. The rail stays below 0.09 V at every corner (extracted).
 
-**Power-down and dips.** Below a pin of 2.39 V the switch opens, so the gates are never driven below VSS, and it closes again above 2.50 V; after a 5 us dip to 0 V the rail is back within 3.47 us (slow_cold, extracted).
+**Power-down and dips.** Below a pin of 2.39 V the switch opens. At that release the rail discharge pulls the pass devices' gates below VSS for a short time, and the hold NMOS sources on G2 and G3 conduct into the substrate. The switch closes again above 2.50 V; after a 5 us dip to 0 V the rail is back within 3.47 us (slow_cold, extracted).
 
 ![trip against temperature](trip_vs_temp.png)
 
