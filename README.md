@@ -31,7 +31,7 @@ Tying TRIM0 to VSS raises the trip by one step of about 40 mV, tying TRIM1 lower
 
 ## Results
 
-Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit c4f9bf4, 2026-12-23, at the four corners (tt, slow_hot, slow_cold, fast_hot), with 10 mismatch samples where a row names them. "Worst" is the worst value over the corners the row covers. The pass stack is the **extracted** layout (Magic, capacitance only, fingers and resistor bars merged by `make extract`); ctl_clamp, bias, divider, comparator and gate_driver are **schematics**. The model rows are the real-number model's (**model**), with its parameters from block runs of the same netlists at each corner. The whole CI run passed (5 passed, 0 failed, SIGNOFF OPEN) in 16 min 25 s of wall time on 8 cores and 108.5 min of CPU time (user 107.0, system 1.5); that CPU time is over the 90 minutes a 2-core machine can afford, as doc/failures.md records. `.ci/run` on commit 9f0bcdd, which changes only documents, signoff/pending and the datasheet plots, passed the same way in 14 min 60 s and 100.6 min of CPU time.
+Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit c4f9bf4, 2026-12-23, at the four corners (tt, slow_hot, slow_cold, fast_hot), with 10 mismatch samples where a row names them. "Worst" is the worst value over the corners the row covers. The pass stack is the **extracted** layout (Magic, capacitance only, fingers and resistor bars merged by `make extract`); ctl_clamp, bias, divider, comparator and gate_driver are **schematics**. The model rows are the real-number model's (**model**), with its parameters from block runs of the same netlists at each corner. The whole CI run passed (5 passed, 0 failed, SIGNOFF OPEN) in 16 min 25 s of wall time on 8 cores and 108.5 min of CPU time (user 107.0, system 1.5); that CPU time is over the 90 minutes a 2-core machine can afford, as doc/failures.md records. `.ci/run` on commit 9f0bcdd, which changes only documents, signoff/pending and the datasheet plots, passed the same way in 14 min 60 s and 100.6 min of CPU time. `.ci/run` on a clean clone of commit 455bd98, which changes the model, its start test and the documents but no circuit or bench deck, passed the same way (5 passed, 0 failed, SIGNOFF OPEN with only reverse_fall_held_stress failing, SIGNOFF PASS for pass_stack) in 12 min 10 s of wall time and 80.2 min of CPU time (user 79.0, system 1.2); of its figures, those read against this table (model_trip, model_rise, model_bench, model_reset and reverse_fall_held_stress) are the same as in the run of c4f9bf4, and the model_start rows come from it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -55,8 +55,8 @@ Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of
 | model_bench: self-checking bench failures | 0 at tt | 0 of 289,831 checks (model) | tt | met |
 | model_reset: outputs unknown after reset in Icarus | 0 at tt | 0 (model) | tt | met |
 | model_rise (project): the model's rising trip | 3.72 to 3.92 V | 3.813 to 3.825 V (model) | all | met |
-| model_start (project): start test failures, the pin at 3.3 V or 8 V from time 0 | 0 at tt | 0 (model, signoff sim 2026-12-24) | tt | met |
-| model_start_trip (project): the start test's rising trip against transistors | at most 50 mV at tt | 1.76 mV (model against extracted, signoff sim 2026-12-24) | tt | met |
+| model_start (project): start test failures, the pin at 3.3 V or 8 V from time 0 | 0 at tt | 0 (model, CI run of commit 455bd98) | tt | met |
+| model_start_trip (project): the start test's rising trip against transistors | at most 50 mV at tt | 1.76 mV (model against extracted, CI run of commit 455bd98) | tt | met |
 | stack_drop (`signoff/pass_stack.toml`, the drawn stack alone) | at most 200 mV | 623.3 mV (resistance extraction, 2026-12-23); 100.9 mV (extracted, capacitance only) | slow_hot | missed on the drawn stack with its wires: 588.9 mV (tt) and 623.3 mV (slow_hot) on the resistance extraction; 100.9 mV on the capacitance-only extraction |
 | pass_stack DRC, LVS | zero errors, match | 0 errors; LVS matches | | met |
 | hotplug_stress, hotplug_rail_peak (project) | at most 3.0 V, 4.1 V | 2.822 V, 0.081 V | slow_cold, fast_hot | met |

@@ -291,7 +291,7 @@ Fix: CNB, 74 fF of cap_cmim from NAB to VSS, slows the Schmitt's regeneration at
 ### CPU time of the whole run past its budget
 The CI run of commit 35f6e5e took 15 min 38 s of wall time on 8 cores and 103.5 min of CPU time (user 101.8, system 1.7), over the 90 minutes that a 2-core machine can afford within CI's 120. Summed from the run folders' times, supply_sequence took 23 minutes of it at 10 ns steps, the 44 trip runs 12, step 7, release 6 and stress_sweep 5.
 Fix: with CNB (above) supply_sequence runs at 20 ns again. Each bench's cap was then set to the longest that ran every one of its rows' corners and samples with unchanged figures (signoff sim of each bench with all its rows, 2026-12-23): hotplug and powerdown from 10 to 20 ns, step, release and trim from 20 to 30 ns (trim shifts 34.33 to 37.41, -78.12 to -74.48 and -43.04 to -42.30 mV, as before). trip and stress_sweep stopped at 40 and 50 ns at the undervoltage comparator's edge in samples 1 and 4 at slow_cold, and at 30 ns they ran, but took 22 and 33 s a run in the CI run of commit 20dd2d4 instead of 16 and 21; they keep 50 ns and instead carry a breakpoint every 100 ns on their power-up ramp from 6 to 10 us, the same straight ramp, so ngspice takes short steps through the undervoltage and ready edges alone, with the figures of the 30 ns runs (trip_rise 3.798 to 3.847 V and hysteresis 70.9 to 80.8 mV under mismatch, stress_sweep 2.730 V). function holds each phase 25 us instead of 40 to 50 us, still 20 us after each edge, where the rail is back within about 3 us. Tried and kept at their caps: step_noload at 20 ns stopped at 41.76 us at slow_cold, at the trip in its step; function at 30 ns stopped at 64.3 us at slow_cold; reverse_fall_held at 20 ns printed 3.039 V at slow_hot where 10 ns steps give 2.947 V, and dip's rail time at slow_cold moved from 3.19 to 3.47 us, so both keep 10 ns.
-Result: the CI run of commit c4f9bf4 passed in 16 min 25 s of wall time and 108.5 min of CPU time (user 107.0, system 1.5), still over the budget. Its runs took 95.6 min summed from their folders' times, against 84.9 min for the same benches in the run of commit 20dd2d4, which did more work (trip and stress_sweep at 30 ns); the same runs took 15 to 25% longer from one run to the next on this machine, so its CPU time is not repeatable to better than that: the CI run of commit 9f0bcdd, the same circuit and benches, took 14 min 60 s and 100.6 min of CPU time (user 99.2, system 1.4). The largest shares now are trip (44 runs, 15 min), supply_sequence (15 min), step, stress_sweep, startup, release and powerup_slow (5 to 7 min each). Not tried yet: breakpoint windows at each edge of supply_sequence in place of its 20 ns cap, and one run for the 1 ms ramp that both startup and powerup_slow simulate.
+Result: the CI run of commit c4f9bf4 passed in 16 min 25 s of wall time and 108.5 min of CPU time (user 107.0, system 1.5), still over the budget. Its runs took 95.6 min summed from their folders' times, against 84.9 min for the same benches in the run of commit 20dd2d4, which did more work (trip and stress_sweep at 30 ns); the same runs took 15 to 25% longer from one run to the next on this machine, so its CPU time is not repeatable to better than that: the CI run of commit 9f0bcdd, the same circuit and benches, took 14 min 60 s and 100.6 min of CPU time (user 99.2, system 1.4). The CI run of commit 455bd98, with the same circuit and bench decks and the model's start test added, took 12 min 10 s and 80.2 min of CPU time (user 79.0, system 1.2), under the budget, but within the spread seen between runs, so the budget holds with less than that spread in hand. The largest shares now are trip (44 runs, 15 min), supply_sequence (15 min), step, stress_sweep, startup, release and powerup_slow (5 to 7 min each). Not tried yet: breakpoint windows at each edge of supply_sequence in place of its 20 ns cap, and one run for the 1 ms ramp that both startup and powerup_slow simulate.
 
 ### Minimum-size antenna diodes crawl
 The kit's 0.78 um dantenna on a string tap made the whole circuit take picosecond steps near 0.1 V of pin voltage.
