@@ -87,13 +87,18 @@ module tb_start;
         check(on === 1'b0, {name, ": switch not off"});
     endtask
 
+    // Check that no state of any of the three copies is unknown.
+    task automatic known_all();
+        known("on", dut_on.cmp, dut_on.alive, dut_on.on, flag_on, vrail_on);
+        known("block", dut_block.cmp, dut_block.alive, dut_block.on, flag_block, vrail_block);
+        known("trip", dut.cmp, dut.alive, dut.on, flag, vrail);
+    endtask
+
     // Check that every copy is known, every 100 ns.
     task automatic watch(input real t_ns);
         for (int i = 0; i < $rtoi(t_ns / 100.0); i++) begin
             #100;
-            known("on", dut_on.cmp, dut_on.alive, dut_on.on, flag_on, vrail_on);
-            known("block", dut_block.cmp, dut_block.alive, dut_block.on, flag_block, vrail_block);
-            known("trip", dut.cmp, dut.alive, dut.on, flag, vrail);
+            known_all();
         end
     endtask
 
@@ -105,9 +110,7 @@ module tb_start;
         vpin = 3.3;
         #0;
         #0;
-        known("on", dut_on.cmp, dut_on.alive, dut_on.on, flag_on, vrail_on);
-        known("block", dut_block.cmp, dut_block.alive, dut_block.on, flag_block, vrail_block);
-        known("trip", dut.cmp, dut.alive, dut.on, flag, vrail);
+        known_all();
         watch(20000);
         passing("on", vpin_on, vrail_on, dut_on.cmp, dut_on.on, flag_on);
         blocking("block", vrail_block, dut_block.cmp, dut_block.on, flag_block);
